@@ -1,0 +1,47 @@
+# Lugtec build: compiled models, the SAR logic for d_cosim, gm/ID tables, tests and sign-off.
+
+PYTHON ?= python3
+BUILD  := build
+
+ISFET_OSDI := $(BUILD)/models/isfet.osdi
+SAR_SO     := $(BUILD)/sar/sar_cal_cosim.so
+GMID       := $(BUILD)/gmid/nfet_01v8.csv
+
+.PHONY: all models sar gmid test signoff chain clean
+
+all: models sar
+
+models: $(ISFET_OSDI)
+
+sar: $(SAR_SO)
+
+gmid: $(GMID)
+
+$(ISFET_OSDI): models/isfet.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+# vlnggen names its output after the first .v file, so the wrapper is copied under that suffix
+$(SAR_SO): rtl/sar_cal.sv rtl/sar_cal_cosim.sv
+	rm -rf $(BUILD)/sar && mkdir -p $(BUILD)/sar
+	cp rtl/sar_cal_cosim.sv $(BUILD)/sar/sar_cal_cosim.v
+	cd $(BUILD)/sar && ngspice vlnggen -- --top-module sar_cal_cosim \
+		$(CURDIR)/rtl/sar_cal.sv sar_cal_cosim.v > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
+	test -f $@
+
+$(GMID): scripts/gmid.py
+	$(PYTHON) scripts/gmid.py --out $(BUILD)/gmid
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/lugtec.toml
+
+# whole chain at typical: output against pH and temperature
+chain: all
+	signoff sim signoff/lugtec.toml function --corner tt
+	signoff sim signoff/lugtec.toml tc --corner tt
+
+clean:
+	rm -rf $(BUILD)

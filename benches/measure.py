@@ -1,0 +1,170 @@
+#!/usr/bin/env python3
+"""Figures of the Lugtec benches, read from ngspice wrdata tables."""
+import argparse
+import math
+import os
+import sys
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.exists(path):
+        raise MeasureError(f"no table at {path}")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path} holds no data")
+    names = lines[0]
+    columns = {name: [] for name in names}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from None
+        for name, value in zip(names, values):
+            if math.isnan(value) or math.isinf(value):
+                raise MeasureError(f"{path}:{number}: {name} is {value}")
+            columns[name].append(value)
+    return columns
+
+
+def column(table, name):
+    for key in table:
+        if key.lower() == name.lower():
+            return table[key]
+    raise MeasureError(f"no column {name} (have {', '.join(table)})")
+
+
+def window_mean(time, values, start, stop):
+    """Time-weighted mean of a piecewise-linear waveform over [start, stop]."""
+    if stop <= start:
+        raise MeasureError(f"empty window {start} to {stop}")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start} to {stop} outside the run {time[0]} to {time[-1]}")
+    area = 0.0
+    for index in range(1, len(time)):
+        left = max(time[index - 1], start)
+        right = min(time[index], stop)
+        if right <= left:
+            continue
+        span = time[index] - time[index - 1]
+
+        def at(t):
+            return values[index - 1] + (values[index] - values[index - 1]) * (t - time[index - 1]) / span
+
+        area += 0.5 * (at(left) + at(right)) * (right - left)
+    return area / (stop - start)
+
+
+def ph_plateaus(time, ph, after=0.0, tolerance=0.01):
+    """Stretches of constant pH after a given time, as (pH, start, stop)."""
+    plateaus = []
+    start = None
+    for index, t in enumerate(time):
+        if t < after:
+            continue
+        if start is None:
+            start = index
+            continue
+        if abs(ph[index] - ph[start]) > tolerance:
+            if index - 1 > start:
+                plateaus.append((round(ph[start], 2), time[start], time[index - 1]))
+            start = index
+    if start is not None and len(time) - 1 > start:
+        plateaus.append((round(ph[start], 2), time[start], time[-1]))
+    return plateaus
+
+
+def settled_levels(time, vout, ph, after=0.0, settle_share=0.25):
+    """VOUT at each pH: the mean over the last quarter of its last plateau."""
+    levels = {}
+    for value, start, stop in ph_plateaus(time, ph, after):
+        levels[value] = window_mean(time, vout, stop - settle_share * (stop - start), stop)
+    return levels
+
+
+def slope_mv_per_ph(levels):
+    """(VOUT at pH 4 - VOUT at pH 10)/6 in mV/pH; a right chain reads +52."""
+    for needed in (4.0, 10.0):
+        if needed not in levels:
+            raise MeasureError(f"no settled VOUT at pH {needed:g} (have {sorted(levels)})")
+    return (levels[4.0] - levels[10.0]) / 6.0 * 1e3
+
+
+def box_tc(temperatures, values):
+    """Box-method TC: (max - min) over the temperature span, per C."""
+    if len(temperatures) != len(values) or len(values) < 2:
+        raise MeasureError("box TC needs at least two temperatures, each with a value")
+    span = max(temperatures) - min(temperatures)
+    if span <= 0:
+        raise MeasureError("box TC needs two different temperatures")
+    return (max(values) - min(values)) / span
+
+
+def first_crossing(time, values, level, rising=True, after=0.0):
+    for index in range(1, len(time)):
+        if time[index] < after:
+            continue
+        low, high = values[index - 1], values[index]
+        crossed = low < level <= high if rising else low > level >= high
+        if crossed:
+            return time[index - 1] + (level - low) / (high - low) * (time[index] - time[index - 1])
+    raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level} after {after}")
+
+
+def cal_time(time, en, done, vout, vdd_level, band=1e-3, final_share=0.1):
+    """Enable to done, and on to VOUT within band of its final value, in seconds.
+
+    The final value is the mean of the last tenth of the run; the time is the later of done and
+    the last moment VOUT was outside the band."""
+    t_en = first_crossing(time, en, vdd_level / 2, rising=True)
+    t_done = first_crossing(time, done, vdd_level / 2, rising=True, after=t_en)
+    final = window_mean(time, vout, time[-1] - final_share * (time[-1] - t_done), time[-1])
+    t_settled = t_done
+    for t, v in zip(time, vout):
+        if t > t_done and abs(v - final) > band:
+            t_settled = t
+    if t_settled >= time[-1]:
+        raise MeasureError("VOUT never stays within the band before the run ends")
+    return max(t_done, t_settled) - t_en
+
+
+def mean_current(time, current, start, stop):
+    return abs(window_mean(time, current, start, stop))
+
+
+def _table_from_args(args):
+    return read_table(os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.table))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    sub = parser.add_subparsers(dest="command", required=True)
+    slope = sub.add_parser("slope", help="print sens_mv_per_ph from a pH step run")
+    slope.add_argument("table")
+    slope.add_argument("--after", type=float, default=0.0, help="ignore times before this (s)")
+    slope.add_argument("--name", default="sens_mv_per_ph")
+    args = parser.parse_args(argv)
+
+    try:
+        table = _table_from_args(args)
+        if args.command == "slope":
+            time = column(table, "time")
+            levels = settled_levels(time, column(table, "v(vout)"), column(table, "v(ph)"), args.after)
+            for value in sorted(levels):
+                print(f"vout_ph{value:g}_v = {levels[value]:.6f}")
+            print(f"{args.name} = {slope_mv_per_ph(levels):.4f}")
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

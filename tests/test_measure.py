@@ -1,0 +1,146 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def ph_steps(slope_v_per_ph, steps=(7.0, 4.0, 7.0, 10.0), dwell=10e-6, points=200, offset=0.67):
+    """VOUT against time for pH plateaus, with a first-order settle into each level."""
+    time, vout, ph = [], [], []
+    level = offset
+    for index, value in enumerate(steps):
+        target = offset + slope_v_per_ph * (value - 7.0)
+        for k in range(points):
+            t = index * dwell + k * dwell / points
+            time.append(t)
+            ph.append(value)
+            level_now = target + (level - target) * pow(2.718281828, -k / (points / 20))
+            vout.append(level_now)
+        level = target
+    return time, vout, ph
+
+
+def write_table(path, time, vout, ph):
+    with open(path, "w") as handle:
+        handle.write("time v(vout) v(ph)\n")
+        for row in zip(time, vout, ph):
+            handle.write(" ".join(f"{x:.9e}" for x in row) + "\n")
+
+
+# slope
+def test_falling_output_reads_positive_52():
+    time, vout, ph = ph_steps(-0.052)
+    levels = measure.settled_levels(time, vout, ph)
+    assert measure.slope_mv_per_ph(levels) == pytest.approx(52.0, abs=0.01)
+
+
+def test_rising_output_reads_negative_52():
+    time, vout, ph = ph_steps(+0.052)
+    levels = measure.settled_levels(time, vout, ph)
+    assert measure.slope_mv_per_ph(levels) == pytest.approx(-52.0, abs=0.01)
+
+
+def test_half_slope_is_not_mistaken_for_full():
+    time, vout, ph = ph_steps(-0.026)
+    levels = measure.settled_levels(time, vout, ph)
+    assert measure.slope_mv_per_ph(levels) == pytest.approx(26.0, abs=0.01)
+
+
+def test_missing_ph10_step_fails():
+    time, vout, ph = ph_steps(-0.052, steps=(7.0, 4.0, 7.0))
+    levels = measure.settled_levels(time, vout, ph)
+    with pytest.raises(measure.MeasureError):
+        measure.slope_mv_per_ph(levels)
+
+
+def test_settled_level_ignores_the_transient():
+    time, vout, ph = ph_steps(-0.052)
+    levels = measure.settled_levels(time, vout, ph)
+    assert levels[4.0] == pytest.approx(0.67 + 0.156, abs=1e-5)
+    assert levels[10.0] == pytest.approx(0.67 - 0.156, abs=1e-5)
+
+
+def test_slope_command_end_to_end(tmp_path, capsys, monkeypatch):
+    time, vout, ph = ph_steps(-0.052)
+    write_table(tmp_path / "steps.txt", time, vout, ph)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["slope", "steps.txt"]) == 0
+    assert "sens_mv_per_ph = 52.0000" in capsys.readouterr().out
+
+
+def test_slope_command_fails_without_table(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["slope", "absent.txt"]) == 1
+
+
+# tables
+def test_garbled_table_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(os.path.join(CASES, "garbled_table.txt"))
+
+
+def test_short_row_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(os.path.join(CASES, "short_row_table.txt"))
+
+
+def test_missing_column_fails(tmp_path):
+    write_table(tmp_path / "t.txt", [0, 1e-6], [0.7, 0.7], [7, 7])
+    table = measure.read_table(tmp_path / "t.txt")
+    with pytest.raises(measure.MeasureError):
+        measure.column(table, "v(done)")
+
+
+# box TC
+def test_box_tc_takes_max_minus_min_in_either_order():
+    temps = [0, 13, 26, 39, 52, 65]
+    rising = [0.700, 0.701, 0.703, 0.702, 0.706, 0.704]
+    assert measure.box_tc(temps, rising) == pytest.approx(0.006 / 65)
+    assert measure.box_tc(list(reversed(temps)), list(reversed(rising))) == pytest.approx(0.006 / 65)
+    falling = [0.706, 0.704, 0.703, 0.702, 0.701, 0.700]
+    assert measure.box_tc(temps, falling) == pytest.approx(0.006 / 65)
+
+
+def test_box_tc_needs_two_temperatures():
+    with pytest.raises(measure.MeasureError):
+        measure.box_tc([25], [0.7])
+    with pytest.raises(measure.MeasureError):
+        measure.box_tc([25, 25], [0.7, 0.71])
+
+
+# calibration time
+def startup_waveform(t_en, t_done, t_settle, band_excursion=5e-3):
+    time = [k * 0.1e-6 for k in range(600)]
+    en = [1.8 if t >= t_en else 0.0 for t in time]
+    done = [1.8 if t >= t_done else 0.0 for t in time]
+    vout = [0.75 + (band_excursion if t < t_settle else 0.0) for t in time]
+    return time, en, done, vout
+
+
+def test_cal_time_counts_from_enable_to_done():
+    time, en, done, vout = startup_waveform(5e-6, 30e-6, 20e-6)
+    assert measure.cal_time(time, en, done, vout, 1.8) == pytest.approx(25e-6, abs=0.2e-6)
+
+
+def test_cal_time_waits_for_vout_after_done():
+    time, en, done, vout = startup_waveform(5e-6, 30e-6, 38e-6)
+    assert measure.cal_time(time, en, done, vout, 1.8) == pytest.approx(33e-6, abs=0.2e-6)
+
+
+def test_cal_time_fails_without_done():
+    time, en, done, vout = startup_waveform(5e-6, 90e-6, 20e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.cal_time(time, en, done, vout, 1.8)
+
+
+def test_window_mean_of_a_ramp():
+    time = [0.0, 1.0, 2.0]
+    values = [0.0, 1.0, 2.0]
+    assert measure.window_mean(time, values, 0.5, 1.5) == pytest.approx(1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(time, values, 1.0, 3.0)
