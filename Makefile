@@ -9,7 +9,7 @@ GMID       := $(BUILD)/gmid/nfet_01v8.csv
 
 .PHONY: all models sar gmid test signoff chain clean
 
-all: models sar
+all: models sar gmid
 
 models: $(ISFET_OSDI)
 

@@ -35,8 +35,10 @@ def read_table(path):
 
 
 def column(table, name):
+    """A column by its vector name, bare or as v(name)."""
+    wanted = {name.lower(), f"v({name.lower()})"}
     for key in table:
-        if key.lower() == name.lower():
+        if key.lower() in wanted:
             return table[key]
     raise MeasureError(f"no column {name} (have {', '.join(table)})")
 
@@ -121,9 +123,10 @@ def first_crossing(time, values, level, rising=True, after=0.0):
 def cal_time(time, en, done, vout, vdd_level, band=1e-3, final_share=0.1):
     """Enable to done, and on to VOUT within band of its final value, in seconds.
 
-    The final value is the mean of the last tenth of the run; the time is the later of done and
-    the last moment VOUT was outside the band."""
-    t_en = first_crossing(time, en, vdd_level / 2, rising=True)
+    Enable counts from en passing a tenth of the supply, so en tied to a ramping supply counts
+    from near the start of the ramp. The final value is the mean of the last tenth of the run after
+    done; the time is the later of done and the last moment VOUT was outside the band."""
+    t_en = first_crossing(time, en, vdd_level / 10, rising=True)
     t_done = first_crossing(time, done, vdd_level / 2, rising=True, after=t_en)
     final = window_mean(time, vout, time[-1] - final_share * (time[-1] - t_done), time[-1])
     t_settled = t_done
@@ -135,31 +138,101 @@ def cal_time(time, en, done, vout, vdd_level, band=1e-3, final_share=0.1):
     return max(t_done, t_settled) - t_en
 
 
+def offsets(time, vout, vcm, tie, done, vdd_level, clock_period=1e-6, settle=4e-6):
+    """Summer offset VOUT - VCM before the search and after release, in volts.
+
+    Before: the two clock cycles that end with the first decision, 8.5 cycles after tie rises,
+    where the code is still mid scale. After: from settle past done to the end of the run."""
+    t_tie = first_crossing(time, tie, vdd_level / 2, rising=True)
+    t_done = first_crossing(time, done, vdd_level / 2, rising=True, after=t_tie)
+    difference = [a - b for a, b in zip(vout, vcm)]
+    before = window_mean(time, difference, t_tie + 6.5 * clock_period, t_tie + 8.5 * clock_period)
+    if time[-1] - (t_done + settle) < 2 * clock_period:
+        raise MeasureError("the run ends too soon after done to read the calibrated offset")
+    after = window_mean(time, difference, t_done + settle, time[-1])
+    return before, after
+
+
 def mean_current(time, current, start, stop):
     return abs(window_mean(time, current, start, stop))
 
 
-def _table_from_args(args):
-    return read_table(os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.table))
+def _table_from_args(name):
+    return read_table(os.path.join(os.environ.get("SIGNOFF_DIR", "."), name))
+
+
+def _vdd(args):
+    value = args.vdd if args.vdd is not None else os.environ.get("SIGNOFF_VDD")
+    if value is None:
+        raise MeasureError("no supply level: give --vdd or set SIGNOFF_VDD")
+    return float(value)
+
+
+def done_time(table, vdd):
+    return first_crossing(column(table, "time"), column(table, "done"), vdd / 2, rising=True)
+
+
+def print_slope(levels, name):
+    for value in sorted(levels):
+        print(f"vout_ph{value:g}_v = {levels[value]:.6f}")
+    print(f"{name} = {slope_mv_per_ph(levels):.4f}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     sub = parser.add_subparsers(dest="command", required=True)
-    slope = sub.add_parser("slope", help="print sens_mv_per_ph from a pH step run")
+
+    slope = sub.add_parser("slope", help="sens_mv_per_ph from a pH step run")
     slope.add_argument("table")
-    slope.add_argument("--after", type=float, default=0.0, help="ignore times before this (s)")
+    slope.add_argument("--after-done", action="store_true", help="use only what follows done")
     slope.add_argument("--name", default="sens_mv_per_ph")
+
+    dc_slope = sub.add_parser("dc-slope", help="sens_mv_per_ph from a DC sweep of pH")
+    dc_slope.add_argument("table")
+    dc_slope.add_argument("--name", default="sens_mv_per_ph")
+
+    startup = sub.add_parser("cal-time", help="cal_time_us for each start-up run")
+    startup.add_argument("tables", nargs="+")
+
+    supply = sub.add_parser("idd", help="idd_ua, the mean supply current after done")
+    supply.add_argument("table")
+    supply.add_argument("--skip", type=float, default=5e-6, help="settling after done (s)")
+
+    offset = sub.add_parser("offset", help="offset_precal_mv and offset_cal_mv")
+    offset.add_argument("table")
+
+    for command in (slope, startup, supply, offset):
+        command.add_argument("--vdd", type=float, help="supply level (default: SIGNOFF_VDD)")
     args = parser.parse_args(argv)
 
     try:
-        table = _table_from_args(args)
         if args.command == "slope":
+            table = _table_from_args(args.table)
             time = column(table, "time")
-            levels = settled_levels(time, column(table, "v(vout)"), column(table, "v(ph)"), args.after)
-            for value in sorted(levels):
-                print(f"vout_ph{value:g}_v = {levels[value]:.6f}")
-            print(f"{args.name} = {slope_mv_per_ph(levels):.4f}")
+            after = done_time(table, _vdd(args)) if args.after_done else 0.0
+            print_slope(settled_levels(time, column(table, "vout"), column(table, "ph"), after),
+                        args.name)
+        elif args.command == "dc-slope":
+            table = _table_from_args(args.table)
+            levels = {round(p, 2): v for p, v in zip(column(table, "ph"), column(table, "vout"))}
+            print_slope(levels, args.name)
+        elif args.command == "cal-time":
+            tables = [_table_from_args(name) for name in args.tables]
+            for table in tables:
+                seconds = cal_time(column(table, "time"), column(table, "en"), column(table, "done"),
+                                   column(table, "vout"), _vdd(args))
+                print(f"cal_time_us = {seconds * 1e6:.3f}")
+        elif args.command == "idd":
+            table = _table_from_args(args.table)
+            time = column(table, "time")
+            start = done_time(table, _vdd(args)) + args.skip
+            print(f"idd_ua = {mean_current(time, column(table, 'idd'), start, time[-1]) * 1e6:.3f}")
+        elif args.command == "offset":
+            table = _table_from_args(args.table)
+            before, after = offsets(column(table, "time"), column(table, "vout"), column(table, "vcm"),
+                                    column(table, "tie"), column(table, "done"), _vdd(args))
+            print(f"offset_precal_mv = {before * 1e3:.4f}")
+            print(f"offset_cal_mv = {after * 1e3:.4f}")
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -144,3 +144,85 @@ def test_window_mean_of_a_ramp():
     assert measure.window_mean(time, values, 0.5, 1.5) == pytest.approx(1.0)
     with pytest.raises(measure.MeasureError):
         measure.window_mean(time, values, 1.0, 3.0)
+
+
+# summer offset
+def offset_waveform(before_mv, after_mv, t_tie=5e-6, t_done=25e-6, stop=34e-6):
+    time = [k * 0.05e-6 for k in range(int(stop / 0.05e-6) + 1)]
+    tie = [1.8 if t_tie <= t < t_done else 0.0 for t in time]
+    done = [1.8 if t >= t_done else 0.0 for t in time]
+    vcm = [0.75] * len(time)
+    vout = []
+    for t in time:
+        if t < t_tie + 9e-6:
+            vout.append(0.75 + before_mv * 1e-3)
+        elif t < t_done + 2e-6:
+            vout.append(0.75 + 0.02)  # search in progress
+        else:
+            vout.append(0.75 + after_mv * 1e-3)
+    return time, vout, vcm, tie, done
+
+
+def test_offsets_read_before_and_after():
+    time, vout, vcm, tie, done = offset_waveform(6.0, -0.4)
+    before, after = measure.offsets(time, vout, vcm, tie, done, 1.8)
+    assert before == pytest.approx(6.0e-3, abs=1e-6)
+    assert after == pytest.approx(-0.4e-3, abs=1e-6)
+    time, vout, vcm, tie, done = offset_waveform(-6.0, 0.4)
+    before, after = measure.offsets(time, vout, vcm, tie, done, 1.8)
+    assert before == pytest.approx(-6.0e-3, abs=1e-6)
+    assert after == pytest.approx(0.4e-3, abs=1e-6)
+
+
+def test_offsets_fail_when_the_run_stops_at_done():
+    time, vout, vcm, tie, done = offset_waveform(6.0, -0.4, stop=26e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.offsets(time, vout, vcm, tie, done, 1.8)
+
+
+def test_offsets_fail_without_tie():
+    time, vout, vcm, tie, done = offset_waveform(6.0, -0.4)
+    with pytest.raises(measure.MeasureError):
+        measure.offsets(time, vout, vcm, [0.0] * len(time), done, 1.8)
+
+
+# supply current
+def test_idd_command_averages_after_done(tmp_path, capsys, monkeypatch):
+    with open(tmp_path / "idd.txt", "w") as handle:
+        handle.write("time done idd\n")
+        for k in range(401):
+            t = k * 0.1e-6
+            done = 1.8 if t >= 20e-6 else 0.0
+            current = 300e-6 if t < 22e-6 else 90e-6
+            handle.write(f"{t:.9e} {done} {current}\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["idd", "idd.txt", "--vdd", "1.8", "--skip", "5e-6"]) == 0
+    assert "idd_ua = 90.000" in capsys.readouterr().out
+
+
+def test_idd_command_fails_without_done(tmp_path, monkeypatch):
+    with open(tmp_path / "idd.txt", "w") as handle:
+        handle.write("time done idd\n0 0 1e-4\n1e-6 0 1e-4\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["idd", "idd.txt", "--vdd", "1.8"]) == 1
+
+
+def test_cal_time_command_prints_each_run(tmp_path, capsys, monkeypatch):
+    for name, t_done in (("a.txt", 30e-6), ("b.txt", 35e-6)):
+        time, en, done, vout = startup_waveform(5e-6, t_done, 20e-6)
+        with open(tmp_path / name, "w") as handle:
+            handle.write("time en done vout\n")
+            for row in zip(time, en, done, vout):
+                handle.write(" ".join(f"{x:.9e}" for x in row) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["cal-time", "a.txt", "b.txt", "--vdd", "1.8"]) == 0
+    values = [float(line.split("=")[1]) for line in capsys.readouterr().out.split("\n") if line]
+    assert values == pytest.approx([25.0, 30.0], abs=0.2)
+
+
+def test_dc_slope_command(tmp_path, capsys, monkeypatch):
+    with open(tmp_path / "sens.txt", "w") as handle:
+        handle.write("v-sweep v(vout) v(ph)\n4 0.826 4\n7 0.670 7\n10 0.514 10\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["dc-slope", "sens.txt"]) == 0
+    assert "sens_mv_per_ph = 52.0000" in capsys.readouterr().out

@@ -1,0 +1,75 @@
+CVCC operating point from pH 4 to 10
+.model isfet isfet
+
+* supplies, each amplifier on its own branch for the current print
+VDD vdd 0 {vdd}
+VDDS vdd vdd_src 0
+VDDG vdd vdd_gate 0
+VREF vref_source 0 1.2
+RVREF vref_source vref 100
+
+* bias_gen output stand-ins: 2 uA from a pmos mirror with 20 Meg output resistance
+IBS vdd ib_src 2u
+RBS vdd ib_src 20Meg
+IBG vdd ib_gate 2u
+RBG vdd ib_gate 20Meg
+
+* CVCC
+Xladder vref 0 vsref vcm vdref vtc d ref_ladder
+Xsrc vdd_src 0 ib_src vsref s s cvcc_src_amp
+Xgate vdd_gate 0 ib_gate d vdref refe cvcc_gate_amp
+Nisfet d refe s 0 ph isfet
+Vph ph 0 7
+
+* ISFET pins
+CPD d 0 2p
+CPS s 0 2p
+CPG refe 0 2p
+
+* summer input resistor Ri into its summing node, held at VCM by the summer
+XRI refe sum 0 sky130_fd_pr__res_high_po w=0.35 l=430
+VSUM sum 0 0.75
+
+* wiring estimates
+CWD d 0 20f
+CWS s 0 20f
+CWG refe 0 20f
+CWSR vsref 0 20f
+CWDR vdref 0 20f
+CWBS ib_src 0 20f
+CWBG ib_gate 0 20f
+
+.control
+dc Vph 4 10 1
+let vds = v(d) - v(s)
+let index = 0
+while index < 7
+  let value = vds[index]
+  echo "vds_v = $&value"
+  let index = index + 1
+end
+
+* pH 7 is the fourth point
+let offset = (vds[3] - 0.5)*1e3
+echo "offset_mv = $&offset"
+let vg = v(refe)
+let vg_ph7 = vg[3]
+echo "vg_ph7_v = $&vg_ph7"
+let vg_slope = (vg[6] - vg[0])/6*1e3
+echo "vg_slope_mv_per_ph = $&vg_slope"
+let ids = (v(vref) - v(d))/30e3
+let source_current = i(VDDS)*1e6
+let gate_current = i(VDDG)*1e6
+let value = source_current[3]
+echo "src_amp_ua = $&value"
+let value = gate_current[3]
+echo "gate_amp_ua = $&value"
+
+* V_G drift at pH 7, 0 to 65 C, at this corner's process
+alter Vph dc = 7
+dc temp 0 65 65
+let vg = v(refe)
+let vg_tc = (vg[1] - vg[0])/65*1e3
+echo "vg_tc_mv_per_c = $&vg_tc"
+.endc
+.end

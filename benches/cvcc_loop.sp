@@ -1,0 +1,105 @@
+CVCC loop gains at pH 4, 7 and 10
+.model isfet isfet
+
+* supplies
+VDD vdd 0 {vdd}
+VREF vref_source 0 1.2
+RVREF vref_source vref 100
+
+* bias_gen output stand-ins: 2 uA from a pmos mirror with 20 Meg output resistance
+IBS vdd ib_src 2u
+RBS vdd ib_src 20Meg
+IBG vdd ib_gate 2u
+RBG vdd ib_gate 20Meg
+
+* CVCC, each loop opened for AC at its amplifier output
+Xladder vref 0 vsref vcm vdref vtc d ref_ladder
+Xsrc vdd 0 ib_src vsref s src_out cvcc_src_amp
+Xgate vdd 0 ib_gate d vdref gate_out cvcc_gate_amp
+Nisfet d refe s 0 ph isfet
+Vph ph 0 7
+
+* Tian probes: series voltage and shunt current injection, both zero at DC
+VPS src_out s dc 0 ac 0
+IPS 0 src_out dc 0 ac 0
+VPG gate_out refe dc 0 ac 0
+IPG 0 gate_out dc 0 ac 0
+
+* ISFET pins
+CPD d 0 2p
+CPS s 0 2p
+CPG refe 0 2p
+
+* summer input resistor Ri into its summing node, held at VCM by the summer
+XRI refe sum 0 sky130_fd_pr__res_high_po w=0.35 l=430
+VSUM sum 0 0.75
+
+* wiring estimates
+CWD d 0 20f
+CWS s 0 20f
+CWG refe 0 20f
+CWSR vsref 0 20f
+CWDR vdref 0 20f
+CWBS ib_src 0 20f
+CWBG ib_gate 0 20f
+
+.control
+foreach ph 4 7 10
+  alter Vph dc = $ph
+
+  * source loop, gate loop closed
+  alter @VPG[acmag] = 0
+  alter @IPG[acmag] = 0
+  alter @VPS[acmag] = 1
+  alter @IPS[acmag] = 0
+  ac dec 40 10 1G
+  let v_voltage = v(src_out)
+  let i_voltage = i(VPS)
+  set voltage_plot = $curplot
+  alter @VPS[acmag] = 0
+  alter @IPS[acmag] = 1
+  ac dec 40 10 1G
+  let v_current = v(src_out)
+  let i_current = i(VPS)
+  let loop = -1/(1 - 1/(2*({$voltage_plot}.i_voltage*v_current - {$voltage_plot}.v_voltage*i_current) + {$voltage_plot}.v_voltage + i_current))
+  let loop_mag = mag(loop)
+  let loop_phase = 180/pi*cph(loop)
+  let unity = -1
+  let phase_at_unity = -1000
+  meas ac unity when loop_mag=1 fall=1
+  meas ac phase_at_unity find loop_phase when loop_mag=1 fall=1
+  let margin = 180 + phase_at_unity
+  let unity_mhz = unity/1e6
+  echo "pm_src_deg = $&margin"
+  echo "ugf_src_mhz = $&unity_mhz"
+
+  * gate loop, source loop closed
+  alter @VPS[acmag] = 0
+  alter @IPS[acmag] = 0
+  alter @VPG[acmag] = 1
+  alter @IPG[acmag] = 0
+  ac dec 40 10 1G
+  let v_voltage = v(gate_out)
+  let i_voltage = i(VPG)
+  set voltage_plot = $curplot
+  alter @VPG[acmag] = 0
+  alter @IPG[acmag] = 1
+  ac dec 40 10 1G
+  let v_current = v(gate_out)
+  let i_current = i(VPG)
+  let loop = -1/(1 - 1/(2*({$voltage_plot}.i_voltage*v_current - {$voltage_plot}.v_voltage*i_current) + {$voltage_plot}.v_voltage + i_current))
+  let loop_mag = mag(loop)
+  let loop_phase = 180/pi*cph(loop)
+  let unity = -1
+  let phase_at_unity = -1000
+  meas ac unity when loop_mag=1 fall=1
+  meas ac phase_at_unity find loop_phase when loop_mag=1 fall=1
+  let margin = 180 + phase_at_unity
+  let unity_mhz = unity/1e6
+  echo "pm_gate_deg = $&margin"
+  echo "ugf_gate_mhz = $&unity_mhz"
+  let dc_gain_db = db(loop_mag[0])
+  echo "gate_loop_dc_db = $&dc_gain_db"
+end
+.endc
+.end

@@ -1,0 +1,19 @@
+Lugtec supply current after calibration
+.include $ROOT/benches/chain_fixture.spice
+
+Vdd vdd 0 {vdd}
+Ven_source en_source 0 pwl 0 0 2u 0 2.01u {vdd}
+Ren_source en_source en 50
+Vph ph 0 7
+Xchain vdd en ph vout done chain_fixture
+
+.control
+save v(done) i(Vdd) i(Xchain.Vref_source)
+tran 20n 48u
+set wr_singlescale
+set wr_vecnames
+let idd = -i(Vdd)
+wrdata idd.txt v(done) idd
+meas tran iref_ua avg i(Xchain.Vref_source) from=40u to=48u
+.endc
+.end
