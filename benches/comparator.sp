@@ -18,14 +18,21 @@ XL vref 0 vsref vcm vdref vtc dnode ref_ladder
 RD dnode 0 90k
 CVCM vcm 0 20f
 
-* INP: 8 mV ramp up over 200 us and back, through the summer's output impedance and load
-VRAMP src 0 PWL(0 0.746 5u 0.746 205u 0.754 210u 0.754 410u 0.746)
+* INP: 6 mV ramp up over 100 us and back, through the summer's output impedance and load
+VRAMP src 0 PWL(0 0.747 5u 0.747 105u 0.753 110u 0.753 210u 0.747)
 RS src inp 1k
 CINP inp 0 2p
 
-* 1 MHz clock, falling edges at 0.5 us + n us; EN drops at 412 us for the idle current
+* 1 MHz clock, falling edges at 0.5 us + n us; EN drops at 212 us for the idle current
 VCLK clk 0 PULSE({vdd} 0 0.5u 10n 10n 490n 1u)
-VEN en 0 PWL(0 {vdd} 412u {vdd} 412.01u 0)
+VEN en 0 PWL(0 {vdd} 212u {vdd} 212.01u 0)
+
+* The latch decides within 2 ns of its tail turning on. This source only places time points
+* every 0.5 ns through each decision, since a coarser step there flips decisions.
+VMARK mark 0 PWL(0 0 0.504u 0 0.5045u 0 0.505u 0 0.5055u 0 0.506u 0 0.5065u 0 0.507u 0 0.5075u 0
++ 0.508u 0 0.5085u 0 0.509u 0 0.5095u 0 0.51u 0 0.5105u 0 0.511u 0 0.5115u 0 0.512u 0 0.5125u 0
++ 0.513u 0 0.5135u 0 0.514u 0 1u 0) r=0
+RMARK mark 0 1k
 COUT out 0 20f
 
 XC vddc 0 ib en clk inp vcm out comparator
@@ -44,11 +51,11 @@ echo "preamp_gain = $&gain"
 echo "preamp_cm_v = $&outcm"
 
 * offset: input at the first high decision on the way up and the first low one on the way down
-tran 10n 430u
+tran 10n 230u
 let tup = -1
 let tdn = -1
 meas tran tup when v(out)=v(half) rise=1 from=5u
-meas tran tdn when v(out)=v(half) fall=1 from=206u
+meas tran tdn when v(out)=v(half) fall=1 from=106u
 if tup < 0 or tdn < 0
   echo "error: the comparator did not switch within the ramp"
   quit 1
@@ -60,8 +67,8 @@ let offset = 1000 * (vup + vdn) / 2
 echo "offset_mv = $&offset"
 
 * supply current of the cell, EN high and EN low
-meas tran ion avg i(vddc) from=20u to=200u
-meas tran ioff avg i(vddc) from=420u to=430u
+meas tran ion avg i(vddc) from=10u to=200u
+meas tran ioff avg i(vddc) from=220u to=230u
 let idd_on = -1e6 * ion
 let idd_off = -1e6 * ioff
 echo "idd_en_ua = $&idd_on"

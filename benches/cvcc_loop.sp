@@ -19,7 +19,12 @@ Xgate vdd 0 ib_gate d vdref gate_out cvcc_gate_amp
 Nisfet d refe s 0 ph isfet
 Vph ph 0 7
 
-* Tian probes: series voltage and shunt current injection, both zero at DC
+* Loop probes after Tian et al., "Striving for small-signal stability" (IEEE Circuits and Devices
+* Magazine, 2001). Each amplifier output gets a series voltage and a shunt current injection, both
+* zero at DC, so the operating point stays closed. The first run drives the voltage source and the
+* second the current source. With V = v(out) and I = i(VP) from each run,
+* T = -1/(1 - 1/(2(I1 V2 - V1 I2) + V1 + I2)), exact where the break point is not ideal.
+* T is positive at DC, and the margin is 180 degrees plus its phase at |T| = 1.
 VPS src_out s dc 0 ac 0
 IPS 0 src_out dc 0 ac 0
 VPG gate_out refe dc 0 ac 0
@@ -64,10 +69,12 @@ foreach ph 4 7 10
   let loop = -1/(1 - 1/(2*({$voltage_plot}.i_voltage*v_current - {$voltage_plot}.v_voltage*i_current) + {$voltage_plot}.v_voltage + i_current))
   let loop_mag = mag(loop)
   let loop_phase = 180/pi*cph(loop)
+  * meas would print its own "name = value" line, so its output is dropped. The preset values
+  * make a measure that finds no crossing print a failing margin instead of the last pH's.
   let unity = -1
   let phase_at_unity = -1000
-  meas ac unity when loop_mag=1 fall=1
-  meas ac phase_at_unity find loop_phase when loop_mag=1 fall=1
+  meas ac unity when loop_mag=1 fall=1 > /dev/null
+  meas ac phase_at_unity find loop_phase when loop_mag=1 fall=1 > /dev/null
   let margin = 180 + phase_at_unity
   let unity_mhz = unity/1e6
   echo "pm_src_deg = $&margin"
@@ -92,14 +99,12 @@ foreach ph 4 7 10
   let loop_phase = 180/pi*cph(loop)
   let unity = -1
   let phase_at_unity = -1000
-  meas ac unity when loop_mag=1 fall=1
-  meas ac phase_at_unity find loop_phase when loop_mag=1 fall=1
+  meas ac unity when loop_mag=1 fall=1 > /dev/null
+  meas ac phase_at_unity find loop_phase when loop_mag=1 fall=1 > /dev/null
   let margin = 180 + phase_at_unity
   let unity_mhz = unity/1e6
   echo "pm_gate_deg = $&margin"
   echo "ugf_gate_mhz = $&unity_mhz"
-  let dc_gain_db = db(loop_mag[0])
-  echo "gate_loop_dc_db = $&dc_gain_db"
 end
 .endc
 .end

@@ -8,12 +8,14 @@ Vph ph 0 7
 Xchain vdd en ph vout done chain_fixture
 
 .control
-save v(done) i(Vdd) i(Xchain.Vref_source)
+save v(done) i(Vdd) i(v.xchain.vref_source)
 tran 20n 48u
 set wr_singlescale
 set wr_vecnames
 let idd = -i(Vdd)
 wrdata idd.txt v(done) idd
-meas tran iref_ua avg i(Xchain.Vref_source) from=40u to=48u
+meas tran iref avg i(v.xchain.vref_source) from=40u to=48u
+let iref_ua = -iref*1e6
+echo "vref_current_ua = $&iref_ua"
 .endc
 .end

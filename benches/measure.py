@@ -191,9 +191,6 @@ def main(argv=None):
     dc_slope.add_argument("table")
     dc_slope.add_argument("--name", default="sens_mv_per_ph")
 
-    startup = sub.add_parser("cal-time", help="cal_time_us for each start-up run")
-    startup.add_argument("tables", nargs="+")
-
     supply = sub.add_parser("idd", help="idd_ua, the mean supply current after done")
     supply.add_argument("table")
     supply.add_argument("--skip", type=float, default=5e-6, help="settling after done (s)")
@@ -201,7 +198,7 @@ def main(argv=None):
     offset = sub.add_parser("offset", help="offset_precal_mv and offset_cal_mv")
     offset.add_argument("table")
 
-    for command in (slope, startup, supply, offset):
+    for command in (slope, supply, offset):
         command.add_argument("--vdd", type=float, help="supply level (default: SIGNOFF_VDD)")
     args = parser.parse_args(argv)
 
@@ -216,12 +213,6 @@ def main(argv=None):
             table = _table_from_args(args.table)
             levels = {round(p, 2): v for p, v in zip(column(table, "ph"), column(table, "vout"))}
             print_slope(levels, args.name)
-        elif args.command == "cal-time":
-            tables = [_table_from_args(name) for name in args.tables]
-            for table in tables:
-                seconds = cal_time(column(table, "time"), column(table, "en"), column(table, "done"),
-                                   column(table, "vout"), _vdd(args))
-                print(f"cal_time_us = {seconds * 1e6:.3f}")
         elif args.command == "idd":
             table = _table_from_args(args.table)
             time = column(table, "time")

@@ -207,19 +207,6 @@ def test_idd_command_fails_without_done(tmp_path, monkeypatch):
     assert measure.main(["idd", "idd.txt", "--vdd", "1.8"]) == 1
 
 
-def test_cal_time_command_prints_each_run(tmp_path, capsys, monkeypatch):
-    for name, t_done in (("a.txt", 30e-6), ("b.txt", 35e-6)):
-        time, en, done, vout = startup_waveform(5e-6, t_done, 20e-6)
-        with open(tmp_path / name, "w") as handle:
-            handle.write("time en done vout\n")
-            for row in zip(time, en, done, vout):
-                handle.write(" ".join(f"{x:.9e}" for x in row) + "\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.main(["cal-time", "a.txt", "b.txt", "--vdd", "1.8"]) == 0
-    values = [float(line.split("=")[1]) for line in capsys.readouterr().out.split("\n") if line]
-    assert values == pytest.approx([25.0, 30.0], abs=0.2)
-
-
 def test_dc_slope_command(tmp_path, capsys, monkeypatch):
     with open(tmp_path / "sens.txt", "w") as handle:
         handle.write("v-sweep v(vout) v(ph)\n4 0.826 4\n7 0.670 7\n10 0.514 10\n")

@@ -1,0 +1,89 @@
+"""Whole-chain transients for the command benches: decks from the sign-off header and netlist."""
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+
+import measure
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+osdi '%s'
+"""
+
+
+class Setting:
+    """The corner that signoff hands a command bench."""
+
+    def __init__(self, environ=os.environ):
+        try:
+            self.header = open(environ["SIGNOFF_HEADER"]).read()
+            self.netlist = open(environ["SIGNOFF_NETLIST"]).read()
+            self.outdir = environ["SIGNOFF_DIR"]
+            self.vdd = float(environ["SIGNOFF_VDD"])
+        except KeyError as missing:
+            raise measure.MeasureError(f"{missing} is not set") from None
+        self.jobs = int(environ.get("LUGTEC_JOBS", "2"))
+
+
+def expand(path, seen=()):
+    """The file with every .include inlined and $ROOT resolved."""
+    lines = []
+    for line in open(path):
+        line = line.replace("$ROOT", ROOT)
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        if match:
+            target = match.group(1).strip("\"'")
+            if target not in seen:
+                lines.append(expand(target, seen + (target,)))
+        else:
+            lines.append(line)
+    return "".join(lines)
+
+
+def deck(setting, title, stimulus, temperature=None):
+    """A chain deck at the corner, optionally at another temperature."""
+    header = setting.header
+    if temperature is not None:
+        header, count = re.subn(r"^\.temp\s+\S+", f".temp {temperature}", header, flags=re.M)
+        if count != 1:
+            raise measure.MeasureError("the header does not set the temperature once")
+    return "\n".join([title, header, setting.netlist,
+                      expand(os.path.join(ROOT, "benches", "chain_fixture.spice")), stimulus])
+
+
+def run(workdir, text, timeout=1800):
+    """Run one deck in its own folder; the log text, or an error for any ngspice failure."""
+    os.makedirs(workdir, exist_ok=True)
+    with open(os.path.join(workdir, "run.sp"), "w") as handle:
+        handle.write(text)
+    with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT % os.path.join(ROOT, "build", "models", "isfet.osdi"))
+    log_path = os.path.join(workdir, "run.log")
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=workdir, stdout=log,
+                                stderr=subprocess.STDOUT, timeout=timeout)
+    output = open(log_path).read()
+    if result.returncode != 0 or re.search(r"^\s*Error", output, re.M):
+        raise measure.MeasureError(f"ngspice failed in {workdir} (exit {result.returncode}, see run.log)")
+    return output
+
+
+def run_all(setting, decks):
+    """Run {name: deck text} in parallel, each in SIGNOFF_DIR/name; the logs by name."""
+    with ThreadPoolExecutor(max_workers=setting.jobs) as pool:
+        futures = {name: pool.submit(run, os.path.join(setting.outdir, name), text)
+                   for name, text in decks.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def figure(log, name):
+    match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
+    if not match:
+        raise measure.MeasureError(f"no {name} in the log")
+    return float(match.group(1))

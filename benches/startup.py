@@ -1,0 +1,58 @@
+#!/usr/bin/env python3
+"""Enable to done with VOUT settled: an en step after the supply, and en tied to a 10 us ramp."""
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import chain_run  # noqa: E402
+import measure  # noqa: E402
+
+# d_cosim keeps one copy of the logic per process, so each case is a run of its own
+CASES = {
+    "step": """
+Vdd vdd 0 {vdd}
+Ven_source en_source 0 pwl 0 0 5u 0 5.01u {vdd}
+Ren_source en_source en 50
+""",
+    "ramp": """
+Vdd vdd 0 pwl 0 0 10u {vdd}
+Ren_tie vdd en 50
+""",
+}
+
+ANALYSIS = """
+Vph ph 0 7
+Xchain vdd en ph vout done chain_fixture
+
+.control
+save v(vout) v(done) v(en)
+tran 20n 50u
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt v(en) v(done) v(vout)
+.endc
+.end
+"""
+
+
+def main():
+    try:
+        setting = chain_run.Setting()
+        decks = {name: chain_run.deck(setting, f"Lugtec start-up, enable {name}", stimulus + ANALYSIS)
+                 for name, stimulus in CASES.items()}
+        chain_run.run_all(setting, decks)
+        for name in CASES:
+            table = measure.read_table(os.path.join(setting.outdir, name, "startup.txt"))
+            seconds = measure.cal_time(measure.column(table, "time"), measure.column(table, "en"),
+                                       measure.column(table, "done"), measure.column(table, "vout"),
+                                       setting.vdd)
+            print(f"cal_time_us = {seconds * 1e6:.3f}")
+    except (measure.MeasureError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"startup: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

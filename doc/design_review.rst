@@ -1,0 +1,142 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the
+plan and hunted for faults they could show by hand calculation. A second reading of the plan raised
+two more cases (S1 and S2), and the change made for them was itself reviewed the same way (S3 to S10).
+Each case below is kept with its fix and the bench or run that covers it. "Open" means the case is
+still listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - high
+     - A calibration switch at V_G (0.84 to 1.16 V) runs in weak inversion at ss, 1.62 V, 0 to 25 C.
+       Its 14 kohm against a 0.5 Mohm Ri bends the slope by about 1% and adds up to 0.37 mV/C at pH 7.
+       A trim tree near 0.75 V has the same dead band.
+     - No switch at V_G or V_T. The changeover sits at the summing node (about VCM) as nmos devices
+       with L of 1 um or more, the tie resistors Ri' and Rt' come from VCM, and the same switch sits
+       in series with Rf so its resistance cancels. The trim string is centred on 0.40 V with an
+       nmos tree, and Rtc from the 1.10 V tap cancels its mid-code current.
+     - ``summer_loop`` prints the switch resistance from 0.4 to 0.9 V; ``sens`` at every corner.
+   * - R2
+     - high
+     - The function rows at each corner's own temperature would need 52 mV/pH at 0 C and 65 C, where
+       the sensor itself gives 47.7 and 59.0 mV/pH.
+     - The function rows run at 25 C. Cold and hot operation is judged by the TC and start-up rows.
+     - ``function`` at every corner, 25 C.
+   * - R3
+     - high
+     - A comparator latching on the edge on which the SAR samples gives the SAR the previous trial's
+       answer: a +1 mV offset ends at code 48 instead of 33.
+     - The bit is applied on a rising edge, the comparator fires on the falling edge of the trial's
+       second cycle and the SAR reads it on the next rising edge.
+     - ``tests/test_sar_cosim.py`` (+1 mV ends at 33, -1 mV at 30, +-20 mV at 58 and 5);
+       ``offset`` and ``function`` print the final code.
+   * - R4
+     - high
+     - The summer inverts, so a fitted slope reads -52 mV/pH and an absolute slope would hide a
+       reversed chain.
+     - Every slope is (VOUT at pH 4 - VOUT at pH 10)/6.
+     - ``tests/test_measure.py``: a falling ramp reads +52, a rising one -52, half a slope 26, a
+       missing pH 10 step fails.
+   * - R5
+     - medium
+     - Settling counted from en lets the MSB be decided before the bias has settled.
+     - The SAR is held in reset until BIAS_OK, then settles 8 cycles.
+     - ``startup`` prints cal_time_us for an en step and for en tied to a 10 us supply ramp.
+   * - R6
+     - medium
+     - Calibration and run differ: the pnp tie path lacked R1||R2, and tie currents move the VCM tap,
+       so an offset is left after release. Reading the offset in the last tie cycle hides both.
+     - Rt' = Rt + R1||R2, one shared VCM node, k x 2 x R(VCM)/Rf of 0.05 or less, and offset_cal is
+       read after release with V_G and V_T held at VCM through their run-mode source resistances.
+     - ``offset``, 20 seeds at typical.
+   * - R7
+     - medium
+     - The summing-node pole from the resistor bodies' capacitance can cost 9 to 52 degrees at the
+       crossover that a 1 us decision needs.
+     - The summer's phase budget holds that pole (narrow gain resistors, lead capacitor across Rf).
+     - ``summer_loop`` at codes 0, 32 and 63 in run and tie, every corner.
+   * - R8
+     - low
+     - The pnp levels were off (4 cells at 12 uA give Veb 0.70 V, -1.72 mV/C), and IE must be five
+       times the divider and summer load current.
+     - Levels corrected, Rf 0.3 to 0.5 Mohm and IE sized by the rule.
+     - ``pnp_dc`` prints IE against the divider and load currents; ``idd``.
+   * - R9
+     - low
+     - No CPU budget: a whole-chain transient could take 80 s, and tc runs six.
+     - Whole-chain transients must stay under 60 s and end soon after done; the trim tree is nmos only.
+     - Per-bench CPU times recorded in the README.
+   * - S1
+     - high
+     - With EN tied high at power-up nothing resets the SAR flops. Silicon flops come up random, so
+       done can be high at once with a random code (up to 24 mV of error).
+     - Every sar_cal flop is cleared asynchronously while en or bias_ok is low, and the clear is
+       released on a clock edge through two flops. BIAS_OK is held low by a defined pull-down from
+       VDD = 0.
+     - ``tests/test_sar_cosim.py`` (en tied high, bias_ok drop restarts the search); the Icarus reset
+       test with unknown flops is open.
+   * - S2
+     - high
+     - On a 1 ms supply ramp with EN high, BIAS_OK (current only) rises near 1.0 to 1.2 V and the
+       search ends with VDD near 1.25 V, where the summing-node switches have no overdrive, so a
+       wrong code is kept.
+     - BIAS_OK also needs VDD above a threshold between 1.50 and 1.58 V, set by a divider of VDD
+       compared with VREF.
+     - ``bias_start`` prints the VDD at which BIAS_OK rises (project row ``bias_ok_vdd``); the
+       1 ms ramp of the whole chain is open.
+   * - S3
+     - medium
+     - A BIAS_OK pull-up made of leakage spans four decades over the corners, so BIAS_OK could read
+       high with no bias current.
+     - The detector node is pulled down by a device with a defined current, never leakage.
+     - ``bias_start`` prints the highest BIAS_OK seen below 1.45 V.
+   * - S4
+     - medium
+     - On a slow ramp the search runs at VDD 1.55 to 1.60 V and the part then works at up to 1.98 V,
+       so the summer's supply sensitivity moves the calibrated offset.
+     - The offset budget holds a DC PSRR line (66 dB or more at the summer keeps it under one LSB).
+       The datasheet asks for en to rise after VDD is in range.
+     - Open: the 1 ms ramp compares VOUT after the supply settles with the en-step result (within
+       1 mV), not the code.
+   * - S5
+     - medium
+     - Printed as cal_time_us, a 1 ms ramp would fail the 40 us row. Printed under another name it
+       gates nothing.
+     - The ramp result gets its own name, and cal_time keeps the en step and the 10 us ramp.
+     - Open, with S4.
+   * - S6
+     - low
+     - A 1 ms whole-chain transient takes 3 to 4 times the CPU budget of one transient.
+     - The ramp run is a make target whose result is recorded, not a CI bench.
+     - Open, with S4.
+   * - S7
+     - low
+     - A reset synchroniser in series with separate en and bias_ok synchronisers adds cycles toward
+       the 40 us limit.
+     - The en and bias_ok synchronisers were dropped; the clear already holds both inputs high.
+     - ``tests/test_sar_cosim.py`` checks 22 to 23 cycles from bias_ok to done.
+   * - S8
+     - low
+     - A reset test that starts with bias_ok high never asserts the clear.
+     - The reset test starts with bias_ok low and raises it.
+     - Open: the Icarus reset test is not built.
+   * - S9
+     - low
+     - The supply threshold window is only printed.
+     - The window 1.50 to 1.58 V is a row of the project's own configuration.
+     - ``bias_start``, row ``bias_ok_vdd``.
+   * - S10
+     - low
+     - The monitor assumes VREF is valid; a reference in dropout brings the early BIAS_OK back.
+     - Datasheet condition: VREF must be valid before VDD reaches 1.3 V.
+     - None in simulation; the benches hold VREF at 1.2 V from the start.
