@@ -1,29 +1,29 @@
 .subckt cvcc_src_amp VDD VSS IB INP INN OUT
 
 * bias
-* IB diode, 2 uA at gm/ID 13 (L = 4 for mirror accuracy)
+* IB diode, 2 uA at gm/ID 10
 XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 1:1 into the pmos reference
 XMR pref IB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* pmos unit, 2 uA at gm/ID 14 so the tail keeps about 0.1 V of Vdsat at ss 1.62 V 0 C
+* pmos unit, 2 uA at gm/ID 14 (Vdsat 0.11 V). The tail keeps 0.24 V across it at ss 1.62 V 0 C.
 XMPR pref pref VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * tail, two units (4 uA)
 XMT1 tail pref VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMT2 tail pref VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* input pair at 2 uA each, gm/ID 17 in weak inversion; L = 0.5 has the lowest |Vth| with usable
+* input pair at 2 uA each, gm/ID 17 in weak inversion. L = 0.5 has the lowest |Vth| with usable
 * gain, and the width keeps |Vgs| near 0.9 V at the 0.4 V common mode. Bulk to the tail to drop
 * the body effect.
 XM1 n1 INP tail tail sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XM2 n2 INN tail tail sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
-* mirror load, 2 uA at gm/ID 12.5; L = 4 for matching
+* mirror load, 2 uA at gm/ID 12.5, L = 4 for matching
 XM3 n2 n2 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM4 n1 n2 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * output stage
-* 8x the load density, sinks Ids plus the 6 uA pull-up (16 uA at tt, gm/ID 12)
+* sinks Ids plus the 6 uA pull-up (15 uA at tt, gm/ID 13), with room to spare at Ids + 17%
 XM5 OUT n1 VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * pull-up, three units (6 uA)
 XMP1 OUT pref VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -31,8 +31,8 @@ XMP2 OUT pref VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10
 XMP3 OUT pref VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * Miller compensation
-* Rz about 8 k, above 1/gm5 so the zero lands in the left half plane
+* Rz about 8 k, above 1/gm5, so the zero lands in the left half plane
 XRZ n1 nz VSS sky130_fd_pr__res_high_po w=1.41 l=32
-* 3.4 pF
-XCC nz OUT sky130_fd_pr__cap_mim_m3_1 w=41 l=41
+* 1.6 pF
+XCC nz OUT sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 .ends cvcc_src_amp

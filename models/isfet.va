@@ -1,4 +1,5 @@
-// ISFET bench macromodel after Martinoia and Massobrio, "A behavioral macromodel of the ISFET in SPICE" (Sensors and Actuators B 62, 1999)
+// ISFET bench macromodel after Martinoia and Massobrio, "A behavioral macromodel of the ISFET in
+// SPICE" (Sensors and Actuators B 62, 1999)
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -21,14 +22,18 @@ module isfet(d, g, s, b, ph);
     parameter real c_dl = 0.2 from (0:inf);            // Helmholtz and diffuse layer in series (F/m2)
 
     // MOS terms
-    // vth_mos lumps -phi_Si/q - (Q_ox + Q_ss + Q_B)/C_ox + 2 phi_F at tnom.
-    parameter real vth_mos = 0.2307;
-    // Set once with benches/cvcc_dc.sp at tt: signoff sim build/work/cvcc.toml cvcc_dc --corner tt,
-    // so that vg_tc_mv_per_c = (V_G(65 C) - V_G(0 C))/65 reads +1.420 at pH 7. Not retuned per corner.
-    parameter real tc_vth = 1.082e-3;
+    // vth_mos lumps -phi_Si/q - (Q_ox + Q_ss + Q_B)/C_ox + 2 phi_F at tnom. It puts V_G at 1.000 V
+    // at pH 7 and 27 C in the transistor CVCC, with S at 0.400 V.
+    parameter real vth_mos = 0.2182;
+    // tc_vth was set once with the cvcc_dc bench at tt (signoff sim signoff/lugtec.toml cvcc_dc
+    // --corner tt --samples 0, Ids 9.99 uA), so that vg_tc_mv_per_c = (V_G(65 C) - V_G(0 C))/65
+    // reads +1.420 at pH 7.
+    // It is never retuned per corner.
+    parameter real tc_vth = 1.0509e-3;                 // (V/K)
     parameter real tnom = 27.0;                        // (C)
     parameter real kp = 20.0e-6 from (0:inf);          // mu0 C_ox (A/V2)
     parameter real c_ox = 3.45e-4 from (0:inf);        // 100 nm oxide equivalent (F/m2)
+    // sensing gate 800 um by 20 um: 8.8 uA at Vov near 0.16 V, C_ox about 5.5 pF
     parameter real w = 800.0e-6 from (0:inf);
     parameter real l = 20.0e-6 from (0:inf);
     parameter real n = 1.3 from [1:inf);               // subthreshold slope factor
@@ -74,7 +79,7 @@ module isfet(d, g, s, b, ph);
         I(g, sol) <+ V(g, sol) / r_el;
         I(g, sol) <+ white_noise(4.0 * `P_K * t_k / r_el, "electrode");
 
-        // double layer in series with the gate oxide; the leak only fixes surf at DC
+        // double layer in series with the gate oxide, with a leak that only fixes surf at DC
         I(sol, surf) <+ c_dl * area * ddt(V(sol, surf)) + 1.0e-12 * V(sol, surf);
         I(surf, s) <+ c_ox * area * ddt(V(surf, s));
 
