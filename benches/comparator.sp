@@ -1,6 +1,6 @@
 comparator offset, preamp gain and supply current
 
-* supplies; the cell has its own source so its current can be read alone
+* supplies, with the cell on its own source so its current can be read alone
 VDD vdd 0 {vdd}
 VDDC vddc 0 {vdd}
 RH1 vdd half 1Meg
@@ -23,7 +23,7 @@ VRAMP src 0 PWL(0 0.747 5u 0.747 105u 0.753 110u 0.753 210u 0.747)
 RS src inp 1k
 CINP inp 0 2p
 
-* 1 MHz clock, falling edges at 0.5 us + n us; EN drops at 212 us for the idle current
+* 1 MHz clock with falling edges at 0.5 us + n us, and EN dropping at 212 us for the idle current
 VCLK clk 0 PULSE({vdd} 0 0.5u 10n 10n 490n 1u)
 VEN en 0 PWL(0 {vdd} 212u {vdd} 212.01u 0)
 

@@ -9,20 +9,30 @@ XKP2 clke enb kn VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=
 XKN1 clke CLK VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
 XKN2 clke enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
 
-* preamp bias; IB keeps flowing in its diode, EN gates the tail mirror
+* Preamp bias. IB keeps flowing in its diode while EN gates the tail mirror.
 XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/ID 20 at 2 uA, low Vgs for tail headroom
 XMG nbias EN IB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes the mirror gate, no current
 XMD nbias enb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the tail off when EN is low
 XMT ptail nbias VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=2 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 4 x IB = 8 uA
 
 * preamp, gain = (gm/ID) I R, about 15
-XM1 neg INP ptail VSS sky130_fd_pr__nfet_01v8 W=80 L=2.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ gm/ID 23 at 4 uA; WL 200 for 0.34 mV pair sigma
+XM1 neg INP ptail VSS sky130_fd_pr__nfet_01v8 W=80 L=2.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ gm/ID 23 at 4 uA, WL 200 for 0.34 mV pair sigma
 XM2 pos INN ptail VSS sky130_fd_pr__nfet_01v8 W=80 L=2.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ matched to XM1
 XRL1 VDD neg VSS sky130_fd_pr__res_high_po w=0.69 l=360 $ 170 k, 0.68 V drop keeps the latch inputs near 1 V
 XRL2 VDD pos VSS sky130_fd_pr__res_high_po w=0.69 l=360 $ matched to XRL1
 
+* The latch kicks pos and neg by a few hundred mV as its tail turns on, and INP and INN
+* reach them through Cgd with unequal source impedances. These caps shrink the kick and its
+* imbalance, which gave 4 mV of offset without them. The preamp pole moves to about 100 ns.
+XCP pos VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF
+XCN neg VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF
+
+* INN comes from the 28 k VCM tap while INP sees the summer's low output impedance.
+* Decoupling INN makes the two kicks alike (0.65 mV of offset without it).
+XCI INN VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF
+
 * latch, reset while clke is low
-XLT ltail clke VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast tail switch
+XLT ltail clke VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak tail, so the input pair integrates its difference before regeneration
 XLA da pos ltail VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ WL 4, its offset divided by the preamp gain
 XLB db neg ltail VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XLA
 XLC oa ob da VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cross-coupled, L=0.5 for matching
@@ -34,16 +44,23 @@ XPB ob clke VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2
 XPC da clke VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset
 XPD db clke VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset
 
-* SR latch, OUT = NAND(oa, qb), qb = NAND(ob, OUT, EN); low while EN is low
-XQP1 OUT oa VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
-XQP2 OUT qb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
-XQN1 OUT oa q1 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as wide as the NAND3 stack, so oa and ob see equal loads
-XQN2 q1 qb VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series pair
-XBP1 qb ob VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
-XBP2 qb OUT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
-XBP3 qb EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
-XBN1 qb ob b1 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series triple, three times minimum
-XBN2 b1 OUT b2 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series triple
-XBN3 b2 EN VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series triple
+* Equal inverters on oa and ob. Both start every decision in the same state, so the
+* SR latch's own state cannot load one side more than the other.
+XIAP set oa VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XIAN set oa VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
+XIBP rst ob VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XIBN rst ob VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
+
+* SR latch, OUT = NOR(rst, qb, enb) and qb = NOR(set, OUT), low while EN is low
+XQP1 q1 rst VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series triple, three times the inverter
+XQP2 q2 qb q1 VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series triple
+XQP3 OUT enb q2 VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series triple
+XQN1 OUT rst VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
+XQN2 OUT qb VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
+XQN3 OUT enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
+XBP1 b1 set VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, twice the inverter
+XBP2 qb OUT b1 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair
+XBN1 qb set VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
+XBN2 qb OUT VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
 
 .ends comparator

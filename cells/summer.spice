@@ -7,98 +7,105 @@ XMT tail IB VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=2 nf=1 ad=6.96 as=6.96 pd=48.
 XMS VOUT IB VSS VSS sky130_fd_pr__nfet_01v8 W=64 L=2 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 8 x IB = 16 uA output sink
 
 * input pair, (-) at the summing node
-XM1 d1 sum tail VSS sky130_fd_pr__nfet_01v8 W=24 L=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ gm/ID 21 at 3 uA, WL 48 for about 0.7 mV sigma
+XM1 d1 sum tail VSS sky130_fd_pr__nfet_01v8 W=24 L=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ gm/ID 22 at 3 uA, WL 48 for about 0.7 mV pair sigma
 XM2 x VCM tail VSS sky130_fd_pr__nfet_01v8 W=24 L=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matched to XM1
 XM3 d1 d1 VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=4 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ gm/ID 13, L=4 keeps the load mismatch below the pair's
 XM4 x d1 VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=4 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matched to XM3
 
 * second stage
-XM6 VOUT x VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ gm/ID 12 at 16 uA; short L keeps the second pole near 10 MHz
+XM6 VOUT x VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ gm/ID 12 at 16 uA, short L keeps the second pole near 10 MHz
 
 * Miller compensation with nulling resistor
-XRZ x cz VSS sky130_fd_pr__res_high_po w=0.69 l=22 $ about 12 kohm, moves the zero into the left half plane
+XRZ x cz VSS sky130_fd_pr__res_high_po w=0.69 l=22 $ about 11 k, above 1/gm6, puts the zero in the left half plane
 XCC cz VOUT sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF
 
+* Lead across Rf, about C(sum)/(3+2k). The summing node carries about 0.3 pF of switch
+* channel, input gate and resistor end capacitance behind Rf/(3+2k) = 114 k, which puts a
+* pole near 4.6 MHz. This cap cancels it and keeps the feedback factor flat through crossover.
+XCL VOUT f_end sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ 90 fF
+
 * TIE inverter
-XMIP tieb TIE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMIN tieb TIE VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIP tieb TIE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XMIN tieb TIE VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
 
 * Changeover at the summing node. All five switches are the same device at about VCM,
 * so the one always on in series with Rf cancels their resistance in the gain and its TC.
-XSG g_end tieb sum VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ run: Ri
-XST t_end tieb sum VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ run: Rt
-XSGC gc_end TIE sum VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ tie: Ri'
-XSTC tc_end TIE sum VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ tie: Rt'
-XSF f_end VDD sum VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ always on, in series with Rf
+XSG g_end tieb sum VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ run: Ri. W=5 keeps Ron near 10 k at ss 0 C and the node capacitance low
+XST t_end tieb sum VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ run: Rt, same device
+XSGC gc_end TIE sum VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ tie: Ri', same device
+XSTC tc_end TIE sum VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ tie: Rt', same device
+XSF f_end VDD sum VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ always on, same device in series with Rf
 
-* Gain resistors from one 50 kohm unit (w=0.35, l=49.29)
+* Gain resistors, all from one 50 k unit. The narrow 0.35 um body keeps its capacitance
+* on the summing node small.
 * Rf = 400 k
-XRF1 VOUT f1 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29
-XRF2 f1 f2 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29
-XRF3 f2 f3 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29
-XRF4 f3 f4 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29
-XRF5 f4 f5 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29
-XRF6 f5 f6 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29
-XRF7 f6 f7 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29
-XRF8 f7 f_end VSS sky130_fd_pr__res_high_po w=0.35 l=49.29
+XRF1 VOUT f1 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
+XRF2 f1 f2 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
+XRF3 f2 f3 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
+XRF4 f3 f4 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
+XRF5 f4 f5 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
+XRF6 f5 f6 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
+XRF7 f6 f7 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
+XRF8 f7 f_end VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
 
 * Ri = Rf
-XRG1 VG g1 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29
-XRG2 g1 g2 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29
-XRG3 g2 g3 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29
-XRG4 g3 g4 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29
-XRG5 g4 g5 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29
-XRG6 g5 g6 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29
-XRG7 g6 g7 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29
-XRG8 g7 g_end VSS sky130_fd_pr__res_high_po w=0.35 l=49.29
+XRG1 VG g1 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
+XRG2 g1 g2 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
+XRG3 g2 g3 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
+XRG4 g3 g4 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
+XRG5 g4 g5 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
+XRG6 g5 g6 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
+XRG7 g6 g7 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
+XRG8 g7 g_end VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
 
-* Rt = Rf - R1||R2 of the pnp divider (100 k assumed, two units less)
-XRT1 VT t1 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29
-XRT2 t1 t2 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29
-XRT3 t2 t3 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29
-XRT4 t3 t4 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29
-XRT5 t4 t5 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29
-XRT6 t5 t_end VSS sky130_fd_pr__res_high_po w=0.35 l=49.29
+* Rt = Rf - R1||R2 of the pnp divider. R1||R2 is taken as 100 k, so two units are left
+* out. The unit count changes with the final divider.
+XRT1 VT t1 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
+XRT2 t1 t2 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
+XRT3 t2 t3 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
+XRT4 t3 t4 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
+XRT5 t4 t5 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
+XRT6 t5 t_end VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
 
 * Ri' = Rf from VCM
-XRGC1 VCM gc1 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29
-XRGC2 gc1 gc2 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29
-XRGC3 gc2 gc3 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29
-XRGC4 gc3 gc4 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29
-XRGC5 gc4 gc5 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29
-XRGC6 gc5 gc6 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29
-XRGC7 gc6 gc7 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29
-XRGC8 gc7 gc_end VSS sky130_fd_pr__res_high_po w=0.35 l=49.29
+XRGC1 VCM gc1 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
+XRGC2 gc1 gc2 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
+XRGC3 gc2 gc3 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
+XRGC4 gc3 gc4 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
+XRGC5 gc4 gc5 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
+XRGC6 gc5 gc6 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
+XRGC7 gc6 gc7 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
+XRGC8 gc7 gc_end VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
 
 * Rt' = Rt + R1||R2 = Rf from VCM
-XRTC1 VCM tc1 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29
-XRTC2 tc1 tc2 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29
-XRTC3 tc2 tc3 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29
-XRTC4 tc3 tc4 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29
-XRTC5 tc4 tc5 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29
-XRTC6 tc5 tc6 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29
-XRTC7 tc6 tc7 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29
-XRTC8 tc7 tc_end VSS sky130_fd_pr__res_high_po w=0.35 l=49.29
+XRTC1 VCM tc1 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
+XRTC2 tc1 tc2 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
+XRTC3 tc2 tc3 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
+XRTC4 tc3 tc4 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
+XRTC5 tc4 tc5 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
+XRTC6 tc5 tc6 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
+XRTC7 tc6 tc7 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
+XRTC8 tc7 tc_end VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
 
-* Trim paths from a 200 kohm unit (w=0.35, l=200)
+* Trim paths, from a 200 k unit of the same width
 * Rtrim = Rf/k less the trim DAC's own 150 k source resistance at mid code
-XRM1 VTRIM m1 VSS sky130_fd_pr__res_high_po w=0.35 l=200
-XRM2 m1 m2 VSS sky130_fd_pr__res_high_po w=0.35 l=200
-XRM3 m2 m3 VSS sky130_fd_pr__res_high_po w=0.35 l=200
-XRM4 m3 m4 VSS sky130_fd_pr__res_high_po w=0.35 l=200
-XRM5 m4 m5 VSS sky130_fd_pr__res_high_po w=0.35 l=200
-XRM6 m5 m6 VSS sky130_fd_pr__res_high_po w=0.35 l=200
-XRM7 m6 m7 VSS sky130_fd_pr__res_high_po w=0.35 l=200
-XRM8 m7 sum VSS sky130_fd_pr__res_high_po w=0.35 l=49.29
+XRM1 VTRIM m1 VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 k unit
+XRM2 m1 m2 VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 k unit
+XRM3 m2 m3 VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 k unit
+XRM4 m3 m4 VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 k unit
+XRM5 m4 m5 VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 k unit
+XRM6 m5 m6 VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 k unit
+XRM7 m6 m7 VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 k unit
+XRM8 m7 sum VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
 
 * Rtc = Rf/k from VTC
-XRC1 VTC c1 VSS sky130_fd_pr__res_high_po w=0.35 l=200
-XRC2 c1 c2 VSS sky130_fd_pr__res_high_po w=0.35 l=200
-XRC3 c2 c3 VSS sky130_fd_pr__res_high_po w=0.35 l=200
-XRC4 c3 c4 VSS sky130_fd_pr__res_high_po w=0.35 l=200
-XRC5 c4 c5 VSS sky130_fd_pr__res_high_po w=0.35 l=200
-XRC6 c5 c6 VSS sky130_fd_pr__res_high_po w=0.35 l=200
-XRC7 c6 c7 VSS sky130_fd_pr__res_high_po w=0.35 l=200
-XRC8 c7 sum VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XRC1 VTC c1 VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 k unit
+XRC2 c1 c2 VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 k unit
+XRC3 c2 c3 VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 k unit
+XRC4 c3 c4 VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 k unit
+XRC5 c4 c5 VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 k unit
+XRC6 c5 c6 VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 k unit
+XRC7 c6 c7 VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 k unit
+XRC8 c7 sum VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 k unit
 
 .ends summer
