@@ -1,0 +1,60 @@
+# Design notes
+
+Failures met while building the chain, each with its cause and the fix. Figures name the run that
+showed them.
+
+## Reference ladder unit at 5.7 kohm instead of 5 kohm
+The ladder unit was first sized from a probe that had RD in parallel with the top six units, so the
+measured current was high by a third and each unit came out at 5.7 kohm. RD was then about 34 kohm
+and the ISFET ran at 8.8 uA (`signoff sim signoff/lugtec.toml cvcc_dc --corner tt`). From two
+single-unit lengths a unit is 0.28 kohm of heads plus 0.23 kohm per um, so the units are now
+20.5 um long and Ids reads 9.99 uA. The ISFET threshold terms were set again afterwards.
+
+## Two d_cosim instances in one run crash ngspice
+The first start-up deck held the en-step and supply-ramp cases as two chains in one transient.
+ngspice stopped with a segmentation fault, because the Verilator library keeps one copy of the
+logic per process. Each case is now a run of its own in the start-up command bench.
+
+## CVCC offset under mismatch
+The first 20-seed run of cvcc_dc gave an offset from -16.8 to +8.0 mV (sigma 6.9 mV). The mirror
+loads (gate amplifier pfet 1.25/1, source amplifier nfet 1.5/2) and the 8/0.5 source pair were
+too small. With the gate load at 4/4, the source load at 3/4 and the source pair at 32/0.5 the
+sigma is 2.3 mV.
+
+## Gate amplifier bias ratios
+The gate amplifier's tail and sink came out at 0.88 uA and 12.2 uA instead of 1 and 10 uA, because
+the ratios were set by width and the narrow devices shift in threshold. Every nmos of that bias is
+now a W = 1, L = 4 unit and the ratios are counts of units.
+
+## Measure output read as figures
+ngspice's `meas` prints its own `name = value` line, and the sign-off command reads every such line
+as a figure. Loop benches send the `meas` output to /dev/null and print their figures with `echo`.
+
+## Summer phase margin 47 degrees
+With W = 20 changeover switches, 0.84 pF of channel capacitance sat on the summing node behind
+about 114 kohm, a pole at 1.7 MHz, and the summer read 47 degrees at tt. The switches are now
+W = 5, L = 1 and a 90 fF lead capacitor sits across Rf: 64 to 78 degrees over the corners
+(`signoff sim signoff/lugtec.toml summer_loop`).
+
+## Summer loop gain read high in tie mode
+The first loop-gain formula left out the feedback into the (+) input through Ri', Rt' and the
+28 kohm VCM tap, and read 5 degrees high in tie. The bench now takes the network's own response
+at both inputs. A copy of the loop cut in the Rf path and measured by Tian's method gave 73.9 and
+69.0 degrees against 73.9 and 67.7 here, so the bench errs low.
+
+## Comparator decisions depended on the time step
+The latch decides within 2 ns of its tail turning on, and 10, 5 and 2 ns maximum steps gave
+different decisions. The comparator bench places time points every 0.5 ns through each decision.
+
+## Comparator decisions alternated
+A NAND SR latch loaded the two latch outputs differently depending on its state, so decisions
+alternated from one clock to the next. Equal inverters now buffer both latch outputs into a NOR
+SR latch.
+
+## Comparator offset of 4 mV without mismatch
+Latch kickback coupled back through Cgd into inputs with unequal source impedances (VOUT against
+the 28 kohm VCM tap). A 0.5 pF MIM on each preamp output and 2 pF on INN bring it to 0.09 mV.
+
+## Trim step 0.785 mV
+The trim DAC's source resistance rises with code and adds to the loaded step. The string unit was
+cut from 1.5 to 1.43 kohm, giving 0.748 mV a code on average.
