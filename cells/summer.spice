@@ -58,14 +58,14 @@ XRG6 g5 g6 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
 XRG7 g6 g7 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
 XRG8 g7 g_end VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
 
-* Rt = Rf - R1||R2 of the pnp divider. R1||R2 is taken as 100 k, so two units are left
-* out. The unit count changes with the final divider.
-XRT1 VT t1 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
-XRT2 t1 t2 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
-XRT3 t2 t3 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
-XRT4 t3 t4 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
-XRT5 t4 t5 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
-XRT6 t5 t_end VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
+* Rt = Rf - R1||R2 of the pnp divider. R1||R2 is 110 k (136 k and 567 k), so Rt is six
+* shortened units of 48.4 k. Keep this in step with pnp_core.
+XRT1 VT t1 VSS sky130_fd_pr__res_high_po w=0.35 l=47.6 $ 48.4 k unit
+XRT2 t1 t2 VSS sky130_fd_pr__res_high_po w=0.35 l=47.6 $ 48.4 k unit
+XRT3 t2 t3 VSS sky130_fd_pr__res_high_po w=0.35 l=47.6 $ 48.4 k unit
+XRT4 t3 t4 VSS sky130_fd_pr__res_high_po w=0.35 l=47.6 $ 48.4 k unit
+XRT5 t4 t5 VSS sky130_fd_pr__res_high_po w=0.35 l=47.6 $ 48.4 k unit
+XRT6 t5 t_end VSS sky130_fd_pr__res_high_po w=0.35 l=47.6 $ 48.4 k unit
 
 * Ri' = Rf from VCM
 XRGC1 VCM gc1 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
