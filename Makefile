@@ -7,7 +7,7 @@ ISFET_OSDI := $(BUILD)/models/isfet.osdi
 SAR_SO     := $(BUILD)/sar/sar_cal_cosim.so
 GMID       := $(BUILD)/gmid/nfet_01v8.csv
 
-.PHONY: all models sar gmid test signoff chain clean
+.PHONY: all models sar gmid test signoff chain slow-ramp cpu-times clean
 
 all: models sar gmid
 
@@ -45,3 +45,11 @@ chain: all
 
 clean:
 	rm -rf $(BUILD)
+
+# en tied high through a slow supply ramp, every corner; minutes of CPU, so not part of CI
+slow-ramp: all
+	signoff sim benches/slow_ramp.toml slow_ramp --corner tt,ss_cold,ff_hot -j 1 | tee $(BUILD)/slow_ramp.log
+
+# CPU time of each bench at tt, one nominal run at a time
+cpu-times: all
+	$(PYTHON) scripts/bench_times.py signoff/lugtec.toml | tee $(BUILD)/cpu_times.md

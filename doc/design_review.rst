@@ -25,7 +25,9 @@ still listed in ``signoff/pending``.
        with L of 1 um or more, the tie resistors Ri' and Rt' come from VCM, and the same switch sits
        in series with Rf so its resistance cancels. The trim string is centred on 0.40 V with an
        nmos tree, and Rtc from the 1.10 V tap cancels its mid-code current.
-     - ``summer_loop`` prints the switch resistance from 0.4 to 0.9 V; ``sens`` at every corner.
+     - ``summer_loop`` prints the switch resistance from 0.4 to 0.9 V (at ss_cold: 5.0 kohm at
+       0.7 V, 17.5 kohm at 0.8 V); ``sens`` at every corner, and once at ss_cold and 0 C
+       (47.58 mV/pH against the sensor's own 47.66).
    * - R2
      - high
      - The function rows at each corner's own temperature would need 52 mV/pH at 0 C and 65 C, where
@@ -70,7 +72,9 @@ still listed in ``signoff/pending``.
      - The pnp levels were off (4 cells at 12 uA give Veb 0.70 V, -1.72 mV/C), and IE must be five
        times the divider and summer load current.
      - Levels corrected, Rf 0.3 to 0.5 Mohm and IE sized by the rule.
-     - ``pnp_dc`` prints IE against the divider and load currents; ``idd``.
+     - ``signoff sim signoff/lugtec.toml pnp_dc`` prints IE against the divider and load
+       currents (IE is 6.9 to 8.5 times their sum over the corners); ``idd``. No row reads
+       pnp_dc, so the sign-off run leaves it out.
    * - R9
      - low
      - No CPU budget: a whole-chain transient could take 80 s, and tc runs six.

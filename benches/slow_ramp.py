@@ -1,0 +1,64 @@
+#!/usr/bin/env python3
+"""En tied high through a slow supply ramp: VOUT once the supply has settled, against an en step."""
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import chain_run  # noqa: E402
+import measure  # noqa: E402
+
+# Fast to 1.40 V, then 1.8 mV/us (a 1 ms ramp to 1.8 V) through the BIAS_OK threshold, the
+# search and on to the final supply, which saves the CPU of the first 0.78 ms.
+SLOPE = 1.8e3
+KNEE = 1.40
+SETTLE = 20e-6
+
+ANALYSIS = """
+Vph ph 0 7
+Xchain vdd en ph vout done chain_fixture
+
+.control
+save v(vout) v(done) v(en) v(vdd)
+tran 20n %(stop)s
+set wr_singlescale
+set wr_vecnames
+wrdata slow_ramp.txt v(vdd) v(en) v(done) v(vout)
+.endc
+.end
+"""
+
+
+def main():
+    try:
+        setting = chain_run.Setting()
+        ramp_end = 10e-6 + (setting.vdd - KNEE) / SLOPE
+        cases = {
+            "step": ("Vdd vdd 0 {vdd}\nVen_source en_source 0 pwl 0 0 5u 0 5.01u {vdd}\n"
+                     "Ren_source en_source en 50\n", 50e-6),
+            "ramp": (f"Vdd vdd 0 pwl 0 0 10u {KNEE} {ramp_end * 1e6:.3f}u {{vdd}}\nRen_tie vdd en 50\n",
+                     ramp_end + SETTLE),
+        }
+        decks = {name: chain_run.deck(setting, f"Lugtec slow supply ramp, case {name}",
+                                      stimulus + ANALYSIS % {"stop": f"{stop * 1e6:.3f}u"})
+                 for name, (stimulus, stop) in cases.items()}
+        chain_run.run_all(setting, decks)
+
+        levels = {}
+        for name in cases:
+            table = measure.read_table(os.path.join(setting.outdir, name, "slow_ramp.txt"))
+            time = measure.column(table, "time")
+            vdd = measure.column(table, "vdd")
+            done_at = measure.done_time(table, setting.vdd)
+            print(f"done_{name}_vdd_v = {vdd[min(range(len(time)), key=lambda k: abs(time[k] - done_at))]:.4f}")
+            levels[name] = measure.window_mean(time, measure.column(table, "vout"), time[-1] - 5e-6, time[-1])
+            print(f"vout_{name}_v = {levels[name]:.6f}")
+        print(f"vout_diff_mv = {(levels['ramp'] - levels['step']) * 1e3:.4f}")
+    except (measure.MeasureError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"slow_ramp: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

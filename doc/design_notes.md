@@ -58,3 +58,30 @@ the 28 kohm VCM tap). A 0.5 pF MIM on each preamp output and 2 pF on INN bring i
 ## Trim step 0.785 mV
 The trim DAC's source resistance rises with code and adds to the loaded step. The string unit was
 cut from 1.5 to 1.43 kohm, giving 0.748 mV a code on average.
+
+## Narrow pfet bin in the ss models
+A W = 0.42, L = 20 pfet stopped the ss corner with "Pclm is not positive", a broken bin of the
+kit's ss models. Narrow pfets in bias_gen are kept at L of 8 um or less.
+
+## Bias start-up overshoot and an early BIAS_OK
+A strong start-up device pulling the pmos gate (VP) down overshot the output currents 5 to 11
+times and fired the current detector at 13 to 23% of the reference. The start-up current now goes
+into the nmos gate (VN) through a resistor, whose current depends little on VDD, and a current
+sense stops it at about 30% of the final current. The detector can then only fire late.
+
+## Bias settling on the 10 us supply ramp
+The reference settled in 10.0 to 10.2 us on the ramp at ss_cold, against a 10 us row, because the
+drain of the beta multiplier's wide nmos follows VDD (1.8% per 0.2 V). One W = 8, L = 0.5 cascode
+on that device brings the supply sensitivity to 0.25% per 0.2 V and the settling to 8.4 us.
+
+## Reference step when the supply monitor switched
+The monitor comparator first sat on the reference's own VN, and its output swing put a 2.8% step
+into the reference. The comparator has its own bias diode now.
+
+## No restart after EN low
+The sense resistors that the detector switches out stayed out after EN went low, so the start-up
+stayed off on the next EN. Switches driven by EN low now restore them.
+
+## Supply monitor threshold spread
+With a W = 2, L = 1 input pair the monitor threshold had an 11 mV sigma. A W = 8, L = 2 pair with
+W = 4, L = 4 loads gives about 4 mV, inside the 1.50 to 1.58 V window.
