@@ -96,8 +96,9 @@ still listed in ``signoff/pending``.
        wrong code is kept.
      - BIAS_OK also needs VDD above a threshold between 1.50 and 1.58 V, set by a divider of VDD
        compared with VREF.
-     - ``bias_start`` prints the VDD at which BIAS_OK rises (project row ``bias_ok_vdd``); the
-       1 ms ramp of the whole chain is open.
+     - ``bias_start`` prints the VDD at which BIAS_OK rises (project row ``bias_ok_vdd``: 1.548 to
+       1.549 V); ``make slow-ramp`` runs the whole chain through a 1.8 mV/us ramp with en tied
+       high (done at VDD 1.58 V at every corner).
    * - S3
      - medium
      - A BIAS_OK pull-up made of leakage spans four decades over the corners, so BIAS_OK could read
@@ -110,19 +111,21 @@ still listed in ``signoff/pending``.
        so the summer's supply sensitivity moves the calibrated offset.
      - The offset budget holds a DC PSRR line (66 dB or more at the summer keeps it under one LSB).
        The datasheet asks for en to rise after VDD is in range.
-     - Open: the 1 ms ramp compares VOUT after the supply settles with the en-step result (within
-       1 mV), not the code.
+     - ``make slow-ramp`` compares VOUT after the supply settles with the en-step result, within
+       1 mV (project row ``slow_ramp_vout``): -0.017, -0.014 and -0.017 mV at tt, ss_cold and
+       ff_hot.
    * - S5
      - medium
      - Printed as cal_time_us, a 1 ms ramp would fail the 40 us row. Printed under another name it
        gates nothing.
      - The ramp result gets its own name, and cal_time keeps the en step and the 10 us ramp.
-     - Open, with S4.
+     - ``make slow-ramp``, with S4.
    * - S6
      - low
      - A 1 ms whole-chain transient takes 3 to 4 times the CPU budget of one transient.
-     - The ramp run is a make target whose result is recorded, not a CI bench.
-     - Open, with S4.
+     - The ramp is fast to 1.40 V and then keeps the 1 ms slope through the threshold, the search
+       and on to the final supply. It is a make target whose result is recorded, not a CI bench.
+     - ``make slow-ramp``, with S4.
    * - S7
      - low
      - A reset synchroniser in series with separate en and bias_ok synchronisers adds cycles toward

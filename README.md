@@ -62,12 +62,40 @@ Mismatch rows take 20 fixed seeds at tt. Nothing here is extracted from a layout
 | Chain model against transistors (model) | 2 mV | not built yet | |
 | SAR bench, reset test and flow | 0 failures, 0 unknowns, 0 violations, slack >= 0 | not built yet | |
 
+With en tied high through a slow supply ramp (1.8 mV/us from 1.40 V, `make slow-ramp`, kept out
+of CI for its CPU time), calibration ends at VDD 1.58 V and VOUT after the supply settles is within
+0.02 mV of the result of an en step at every corner (-0.017, -0.014 and -0.017 mV at tt, ss_cold
+and ff_hot). The datasheet condition stands all the same: en should rise after VDD is in range, and
+VREF must be valid before VDD reaches 1.3 V.
+
 VREF draws 20.3 uA at tt besides the supply current (idd). The trim codes found were 30 to 31 at
 tt over 0 to 65 C. The ISFET model's temperature term is tc_vth = 1.0509 mV/K, set once so that
 the transistor CVCC's V_G moves +1.420 mV/C at pH 7 at tt
 (`signoff sim signoff/lugtec.toml cvcc_dc --corner tt --samples 0`, Ids 9.99 uA).
 
-CPU_TABLE
+### CPU time
+
+Each bench once at tt with no mismatch, one after another (`make cpu-times`, user plus system
+time of the sign-off command and its ngspice runs, each ngspice on one thread). A whole-chain
+transient with calibration (function) takes under 60 s. The sign-off run itself repeats these at
+three corners and 20 mismatch seeds where a row asks for them, several runs at once; on 8 cores its
+specification check took 691 s of wall time.
+
+| Bench | CPU (s) | Simulations |
+|---|---|---|
+| cvcc_dc | 17.1 | 1 |
+| cvcc_loop | 3.9 | 1 |
+| summer_loop | 18.2 | 1 |
+| comparator | 21.8 | 1 |
+| bias_start | 69.5 | 1 |
+| pnp_dc | 4.3 | 1 |
+| sens | 13.0 | 1 |
+| offset | 33.4 | 1 |
+| function | 56.6 | 1 |
+| startup | 100.3 | 2 transients |
+| idd | 50.8 | 1 |
+| tc | 302.0 | 6 transients |
+
 
 ## Running it
 
