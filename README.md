@@ -78,8 +78,9 @@ the transistor CVCC's V_G moves +1.420 mV/C at pH 7 at tt
 Each bench once at tt with no mismatch, one after another (`make cpu-times`, user plus system
 time of the sign-off command and its ngspice runs, each ngspice on one thread). A whole-chain
 transient with calibration (function) takes under 60 s. The sign-off run itself repeats these at
-three corners and 20 mismatch seeds where a row asks for them, several runs at once; on 8 cores its
-specification check took 691 s of wall time.
+three corners and 20 mismatch seeds where a row asks for them, several runs at once. In a clean
+clone on 8 cores, `.ci/run` took 10.4 min of wall time, of which the specification check took
+582 s.
 
 | Bench | CPU (s) | Simulations |
 |---|---|---|
