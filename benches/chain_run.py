@@ -2,6 +2,7 @@
 import os
 import re
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import measure
@@ -29,6 +30,10 @@ class Setting:
         except KeyError as missing:
             raise measure.MeasureError(f"{missing} is not set") from None
         self.jobs = int(environ.get("LUGTEC_JOBS", "2"))
+
+    def table(self, run, name):
+        """A wrdata table that one run of this bench wrote."""
+        return measure.read_table(os.path.join(self.outdir, run, name))
 
 
 def expand(path, seen=()):
@@ -87,3 +92,13 @@ def figure(log, name):
     if not match:
         raise measure.MeasureError(f"no {name} in the log")
     return float(match.group(1))
+
+
+def main(name, body):
+    """Run a command bench's body with the corner's setting; any failure exits non-zero."""
+    try:
+        body(Setting())
+    except (measure.MeasureError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    return 0

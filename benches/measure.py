@@ -99,6 +99,27 @@ def slope_mv_per_ph(levels):
     return (levels[4.0] - levels[10.0]) / 6.0 * 1e3
 
 
+def value_at(time, values, t):
+    """Linear interpolation of a waveform at time t."""
+    if not time[0] <= t <= time[-1]:
+        raise MeasureError(f"time {t} outside the run {time[0]} to {time[-1]}")
+    for index in range(1, len(time)):
+        if time[index] >= t:
+            span = time[index] - time[index - 1]
+            share = (t - time[index - 1]) / span if span > 0 else 1.0
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def level_after(time, values, start, least_span=1e-6):
+    """Mean from start to the end of the run, which must leave at least least_span."""
+    # a relative margin of 1e-9 absorbs the rounding of time points
+    if time[-1] - start < least_span * (1 - 1e-9):
+        raise MeasureError(f"the run ends {time[-1] - start:.3g} s after {start:.3g} s, "
+                           f"less than the {least_span:.3g} s needed")
+    return window_mean(time, values, start, time[-1])
+
+
 def box_tc(temperatures, values):
     """Box-method TC: (max - min) over the temperature span, per C."""
     if len(temperatures) != len(values) or len(values) < 2:

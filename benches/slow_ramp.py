@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """En tied high through a slow supply ramp: VOUT once the supply has settled, against an en step."""
 import os
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -29,36 +28,29 @@ wrdata slow_ramp.txt v(vdd) v(en) v(done) v(vout)
 """
 
 
-def main():
-    try:
-        setting = chain_run.Setting()
-        ramp_end = 10e-6 + (setting.vdd - KNEE) / SLOPE
-        cases = {
-            "step": ("Vdd vdd 0 {vdd}\nVen_source en_source 0 pwl 0 0 5u 0 5.01u {vdd}\n"
-                     "Ren_source en_source en 50\n", 50e-6),
-            "ramp": (f"Vdd vdd 0 pwl 0 0 10u {KNEE} {ramp_end * 1e6:.3f}u {{vdd}}\nRen_tie vdd en 50\n",
-                     ramp_end + SETTLE),
-        }
-        decks = {name: chain_run.deck(setting, f"Lugtec slow supply ramp, case {name}",
-                                      stimulus + ANALYSIS % {"stop": f"{stop * 1e6:.3f}u"})
-                 for name, (stimulus, stop) in cases.items()}
-        chain_run.run_all(setting, decks)
+def body(setting):
+    ramp_end = 10e-6 + (setting.vdd - KNEE) / SLOPE
+    cases = {
+        "step": ("Vdd vdd 0 {vdd}\nVen_source en_source 0 pwl 0 0 5u 0 5.01u {vdd}\n"
+                 "Ren_source en_source en 50\n", 50e-6),
+        "ramp": (f"Vdd vdd 0 pwl 0 0 10u {KNEE} {ramp_end * 1e6:.3f}u {{vdd}}\nRen_tie vdd en 50\n",
+                 ramp_end + SETTLE),
+    }
+    decks = {name: chain_run.deck(setting, f"Lugtec slow supply ramp, case {name}",
+                                  stimulus + ANALYSIS % {"stop": f"{stop * 1e6:.3f}u"})
+             for name, (stimulus, stop) in cases.items()}
+    chain_run.run_all(setting, decks)
 
-        levels = {}
-        for name in cases:
-            table = measure.read_table(os.path.join(setting.outdir, name, "slow_ramp.txt"))
-            time = measure.column(table, "time")
-            vdd = measure.column(table, "vdd")
-            done_at = measure.done_time(table, setting.vdd)
-            print(f"done_{name}_vdd_v = {vdd[min(range(len(time)), key=lambda k: abs(time[k] - done_at))]:.4f}")
-            levels[name] = measure.window_mean(time, measure.column(table, "vout"), time[-1] - 5e-6, time[-1])
-            print(f"vout_{name}_v = {levels[name]:.6f}")
-        print(f"vout_diff_mv = {(levels['ramp'] - levels['step']) * 1e3:.4f}")
-    except (measure.MeasureError, OSError, subprocess.TimeoutExpired) as error:
-        print(f"slow_ramp: {error}", file=sys.stderr)
-        return 1
-    return 0
+    levels = {}
+    for name in cases:
+        table = setting.table(name, "slow_ramp.txt")
+        time = measure.column(table, "time")
+        done_vdd = measure.value_at(time, measure.column(table, "vdd"), measure.done_time(table, setting.vdd))
+        print(f"done_{name}_vdd_v = {done_vdd:.4f}")
+        levels[name] = measure.level_after(time, measure.column(table, "vout"), time[-1] - 5e-6, 5e-6)
+        print(f"vout_{name}_v = {levels[name]:.6f}")
+    print(f"vout_diff_mv = {(levels['ramp'] - levels['step']) * 1e3:.4f}")
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(chain_run.main("slow_ramp", body))

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Enable to done with VOUT settled: an en step after the supply, and en tied to a 10 us ramp."""
 import os
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -36,23 +35,17 @@ wrdata startup.txt v(en) v(done) v(vout)
 """
 
 
-def main():
-    try:
-        setting = chain_run.Setting()
-        decks = {name: chain_run.deck(setting, f"Lugtec start-up, enable {name}", stimulus + ANALYSIS)
-                 for name, stimulus in CASES.items()}
-        chain_run.run_all(setting, decks)
-        for name in CASES:
-            table = measure.read_table(os.path.join(setting.outdir, name, "startup.txt"))
-            seconds = measure.cal_time(measure.column(table, "time"), measure.column(table, "en"),
-                                       measure.column(table, "done"), measure.column(table, "vout"),
-                                       setting.vdd)
-            print(f"cal_time_us = {seconds * 1e6:.3f}")
-    except (measure.MeasureError, OSError, subprocess.TimeoutExpired) as error:
-        print(f"startup: {error}", file=sys.stderr)
-        return 1
-    return 0
+def body(setting):
+    decks = {name: chain_run.deck(setting, f"Lugtec start-up, enable {name}", stimulus + ANALYSIS)
+             for name, stimulus in CASES.items()}
+    chain_run.run_all(setting, decks)
+    for name in CASES:
+        table = setting.table(name, "startup.txt")
+        seconds = measure.cal_time(measure.column(table, "time"), measure.column(table, "en"),
+                                   measure.column(table, "done"), measure.column(table, "vout"),
+                                   setting.vdd)
+        print(f"cal_time_us = {seconds * 1e6:.3f}")
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(chain_run.main("startup", body))

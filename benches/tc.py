@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Residual output TC at pH 7: a calibrated start-up at each of six temperatures, then the box TC."""
 import os
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -31,30 +30,21 @@ meas tran trim_code find code at=43.5u
 """
 
 
-def main():
-    try:
-        setting = chain_run.Setting()
-        decks = {f"t{t}": chain_run.deck(setting, f"Lugtec residual TC point at {t} C", STIMULUS, t)
-                 for t in TEMPERATURES}
-        logs = chain_run.run_all(setting, decks)
+def body(setting):
+    decks = {f"t{t}": chain_run.deck(setting, f"Lugtec residual TC point at {t} C", STIMULUS, t)
+             for t in TEMPERATURES}
+    logs = chain_run.run_all(setting, decks)
 
-        levels = []
-        for t in TEMPERATURES:
-            table = measure.read_table(os.path.join(setting.outdir, f"t{t}", "tc.txt"))
-            time = measure.column(table, "time")
-            start = measure.done_time(table, setting.vdd) + SETTLE_AFTER_DONE
-            if time[-1] - start < 1e-6:
-                raise measure.MeasureError(f"done comes too late at {t} C")
-            level = measure.window_mean(time, measure.column(table, "vout"), start, time[-1])
-            levels.append(level)
-            print(f"vout_t{t}_v = {level:.6f}")
-            print(f"trim_code_t{t} = {chain_run.figure(logs[f't{t}'], 'trim_code'):.0f}")
-        print(f"tc_mv_per_c = {measure.box_tc(TEMPERATURES, levels) * 1e3:.5f}")
-    except (measure.MeasureError, OSError, subprocess.TimeoutExpired) as error:
-        print(f"tc: {error}", file=sys.stderr)
-        return 1
-    return 0
+    levels = []
+    for t in TEMPERATURES:
+        table = setting.table(f"t{t}", "tc.txt")
+        start = measure.done_time(table, setting.vdd) + SETTLE_AFTER_DONE
+        level = measure.level_after(measure.column(table, "time"), measure.column(table, "vout"), start)
+        levels.append(level)
+        print(f"vout_t{t}_v = {level:.6f}")
+        print(f"trim_code_t{t} = {chain_run.figure(logs[f't{t}'], 'trim_code'):.0f}")
+    print(f"tc_mv_per_c = {measure.box_tc(TEMPERATURES, levels) * 1e3:.5f}")
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(chain_run.main("tc", body))

@@ -213,3 +213,23 @@ def test_dc_slope_command(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["dc-slope", "sens.txt"]) == 0
     assert "sens_mv_per_ph = 52.0000" in capsys.readouterr().out
+
+
+# levels after a time
+def test_value_at_interpolates_and_fails_outside():
+    assert measure.value_at([0.0, 1.0, 2.0], [0.0, 1.8, 1.8], 0.5) == pytest.approx(0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.value_at([0.0, 1.0], [0.0, 1.0], 1.5)
+
+
+def test_level_after_averages_the_tail():
+    time = [k * 1e-7 for k in range(101)]
+    values = [0.60 if t < 5e-6 else 0.70 for t in time]
+    assert measure.level_after(time, values, 6e-6) == pytest.approx(0.70)
+    assert measure.level_after(time, values, 6e-6, 4e-6) == pytest.approx(0.70)
+
+
+def test_level_after_fails_on_a_short_tail():
+    time = [k * 1e-7 for k in range(101)]
+    with pytest.raises(measure.MeasureError):
+        measure.level_after(time, [0.7] * len(time), 9.5e-6)

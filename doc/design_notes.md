@@ -85,3 +85,11 @@ stayed off on the next EN. Switches driven by EN low now restore them.
 ## Supply monitor threshold spread
 With a W = 2, L = 1 input pair the monitor threshold had an 11 mV sigma. A W = 8, L = 2 pair with
 W = 4, L = 4 loads gives about 4 mV, inside the 1.50 to 1.58 V window.
+
+## Logic outputs above the supply on a ramp
+The bridges from the SAR logic to the analog side drive fixed levels at the corner's supply, so
+on a supply ramp DONE, TIE and the code lines stood up to 0.4 V above VDD and drove the summer's
+switches and the trim tree harder than the logic's own drivers would. Every bridge output now
+goes through two minimum inverters on VDD (sar_link), so the lines follow the supply. The startup
+bench at tt and ss_cold and the function bench at tt were run again after the change: cal_time
+24.35 to 31.35 us at tt, 25.47 to 32.47 us at ss_cold, slope 51.987 mV/pH at tt with code 31.
