@@ -98,7 +98,9 @@ still listed in ``signoff/pending``.
        compared with VREF.
      - ``bias_start`` prints the VDD at which BIAS_OK rises (project row ``bias_ok_vdd``: 1.548 to
        1.549 V); ``make slow-ramp`` runs the whole chain through a 1.8 mV/us ramp with en tied
-       high (done at VDD 1.58 V at every corner).
+       high (done at VDD 1.58 V at every corner; project row ``slow_ramp_vout``, VOUT within 1 mV of
+       an en step: +0.73 mV at tt and ff_hot, where the code found at 1.58 V is one step from the
+       code found at the final supply).
    * - S3
      - medium
      - A BIAS_OK pull-up made of leakage spans four decades over the corners, so BIAS_OK could read

@@ -36,15 +36,16 @@ reads +52 mV/pH.
 ## Results
 
 All figures come from the schematic (transistor-level netlists with junction areas and 20 fF of
-estimated wiring a net), from one `signoff run signoff/lugtec.toml` over the three corners (tt
-1.8 V 27 C; ss_cold ss 1.62 V 0 C, resistors and capacitors high; ff_hot ff 1.98 V 65 C, low).
-Mismatch rows take 20 fixed seeds at tt. Nothing here is extracted from a layout yet.
+estimated wiring a net), from the `signoff run signoff/lugtec.toml` that `.ci/run` made in a clean
+clone of commit 4bd24c5, over the three corners (tt 1.8 V 27 C; ss_cold ss 1.62 V 0 C, resistors and
+capacitors high; ff_hot ff 1.98 V 65 C, low). Mismatch rows take 20 fixed seeds at tt. Nothing here
+is extracted from a layout yet.
 
 | Row | Limit | Worst (where) | Range over corners |
 |---|---|---|---|
 | Sensitivity, pH 4 to 10 at 25 C (sens) | 51.48 to 52.52 mV/pH | 51.943 (ss_cold) | 51.943 to 51.991 |
 | Residual TC at pH 7, 0 to 65 C, typical (tc) | 0.2 mV/C | 0.0201 (tt) | |
-| Residual TC at pH 7, every corner (tc) | 0.35 mV/C | 0.0610 (ff_hot) | 0.0201 to 0.0610 |
+| Residual TC at pH 7, every corner (tc) | 0.35 mV/C | 0.0379 (ff_hot) | 0.0201 to 0.0379 |
 | Offset after calibration, 20 seeds (offset) | +-3 mV | 1.320 (seed 3) | -0.560 to 1.320 |
 | Offset before calibration, 20 seeds (offset, printed) | | -3.61 (seed 1) | -3.61 to 4.65 |
 | CVCC offset, 20 seeds (cvcc_dc, printed) | | | -4.52 to 4.00 mV |
@@ -62,40 +63,44 @@ Mismatch rows take 20 fixed seeds at tt. Nothing here is extracted from a layout
 | Chain model against transistors (model) | 2 mV | not built yet | |
 | SAR bench, reset test and flow | 0 failures, 0 unknowns, 0 violations, slack >= 0 | not built yet | |
 
-With en tied high through a slow supply ramp (1.8 mV/us from 1.40 V, `make slow-ramp`, kept out
-of CI for its CPU time), calibration ends at VDD 1.58 V and VOUT after the supply settles is within
-0.02 mV of the result of an en step at every corner (-0.017, -0.014 and -0.017 mV at tt, ss_cold
-and ff_hot). The datasheet condition stands all the same: en should rise after VDD is in range, and
-VREF must be valid before VDD reaches 1.3 V.
+With en tied high through a slow supply ramp (1.8 mV/us from 1.40 V, `make slow-ramp`, kept out of
+CI for its CPU time), calibration ends at VDD 1.58 V at every corner, and VOUT after the supply
+settles differs from the result of an en step by +0.730, -0.014 and +0.729 mV at tt, ss_cold and
+ff_hot (project row slow_ramp_vout, at most 1 mV either way). At tt and ff_hot the ramp keeps code
+30 where an en step at the final supply finds 31; the same bench's en step with VDD held at 1.58 V
+finds 30 at every corner, so the search at the ramp's done point is sound and the difference is the
+chain's null moving with the supply across one code boundary (one trim step is about 0.73 mV at
+VOUT). The datasheet condition stands all the same: en should rise after VDD is in range, and VREF
+must be valid before VDD reaches 1.3 V.
 
-VREF draws 20.3 uA at tt besides the supply current (idd). The trim codes found were 30 to 31 at
-tt over 0 to 65 C. The ISFET model's temperature term is tc_vth = 1.0509 mV/K, set once so that
-the transistor CVCC's V_G moves +1.420 mV/C at pH 7 at tt
-(`signoff sim signoff/lugtec.toml cvcc_dc --corner tt --samples 0`, Ids 9.99 uA).
+VREF draws 22.8 uA at tt besides the supply current (idd bench, same run). The trim codes found over
+0 to 65 C were 31 at tt and ff_hot and 30 at ss_cold. The ISFET model's temperature term is tc_vth =
+1.0509 mV/K, set once so that the transistor CVCC's V_G moves +1.420 mV/C at pH 7 at tt (`signoff
+sim signoff/lugtec.toml cvcc_dc --corner tt --samples 0`, Ids 9.99 uA).
 
 ### CPU time
 
-Each bench once at tt with no mismatch, one after another (`make cpu-times`, user plus system
-time of the sign-off command and its ngspice runs, each ngspice on one thread). A whole-chain
-transient with calibration (function) takes under 60 s. The sign-off run itself repeats these at
-three corners and 20 mismatch seeds where a row asks for them, several runs at once. In a clean
-clone on 8 cores, `.ci/run` took 10.4 min of wall time, of which the specification check took
-582 s.
+Each bench once at tt with no mismatch, one after another (`make cpu-times` on commit 4bd24c5, user
+plus system time of the sign-off command and its ngspice runs, each ngspice on one thread). A
+whole-chain transient with calibration (function) takes under 60 s. The sign-off run itself repeats
+these at three corners and 20 mismatch seeds where a row asks for them, several runs at once. In a
+clean clone on 8 cores, `.ci/run` took 4.6 min of wall time, of which the specification check took
+246 s.
 
 | Bench | CPU (s) | Simulations |
 |---|---|---|
-| cvcc_dc | 17.1 | 1 |
-| cvcc_loop | 3.9 | 1 |
-| summer_loop | 18.2 | 1 |
-| comparator | 21.8 | 1 |
-| bias_start | 69.5 | 1 |
-| pnp_dc | 4.3 | 1 |
-| sens | 13.0 | 1 |
-| offset | 33.4 | 1 |
-| function | 56.6 | 1 |
-| startup | 100.3 | 2 transients |
-| idd | 50.8 | 1 |
-| tc | 302.0 | 6 transients |
+| cvcc_dc | 11.5 | 1 |
+| cvcc_loop | 2.8 | 1 |
+| summer_loop | 8.2 | 1 |
+| comparator | 12.6 | 1 |
+| bias_start | 28.5 | 1 |
+| pnp_dc | 2.8 | 1 |
+| sens | 8.5 | 1 |
+| offset | 19.2 | 1 |
+| function | 28.0 | 1 |
+| startup | 41.8 | 2 transients |
+| idd | 25.6 | 1 |
+| tc | 142.4 | 6 transients |
 
 
 ## Running it

@@ -93,3 +93,10 @@ switches and the trim tree harder than the logic's own drivers would. Every brid
 goes through two minimum inverters on VDD (sar_link), so the lines follow the supply. The startup
 bench at tt and ss_cold and the function bench at tt were run again after the change: cal_time
 24.35 to 31.35 us at tt, 25.47 to 32.47 us at ss_cold, slope 51.987 mV/pH at tt with code 31.
+
+After the change the slow supply ramp (`make slow-ramp`) at tt and ff_hot keeps a code one step
+below that of an en step, +0.73 mV at VOUT, where it had matched before. The earlier match came
+from the bridges driving the switch gates at the full supply while VDD was still at 1.58 V. The
+slow-ramp bench's en step with VDD held at 1.58 V finds the same code as the ramp at every corner
+(30 at tt, against 31 at 1.8 V), so the search is sound and the null moves with the supply across one code boundary. It stays inside
+the project's 1 mV row; the datasheet asks for en after VDD is in range.
