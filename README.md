@@ -63,15 +63,15 @@ is extracted from a layout yet.
 | Chain model against transistors (model) | 2 mV | not built yet | |
 | SAR bench, reset test and flow | 0 failures, 0 unknowns, 0 violations, slack >= 0 | not built yet | |
 
-With en tied high through a slow supply ramp (1.8 mV/us from 1.40 V, `make slow-ramp`, kept out of
-CI for its CPU time), calibration ends at VDD 1.58 V at every corner, and VOUT after the supply
-settles differs from the result of an en step by +0.730, -0.014 and +0.729 mV at tt, ss_cold and
-ff_hot (project row slow_ramp_vout, at most 1 mV either way). At tt and ff_hot the ramp keeps code
-30 where an en step at the final supply finds 31; the same bench's en step with VDD held at 1.58 V
-finds 30 at every corner, so the search at the ramp's done point is sound and the difference is the
-chain's null moving with the supply across one code boundary (one trim step is about 0.73 mV at
-VOUT). The datasheet condition stands all the same: en should rise after VDD is in range, and VREF
-must be valid before VDD reaches 1.3 V.
+With en tied high through a slow supply ramp (1.8 mV/us from 1.40 V, `make slow-ramp` on the
+circuits of commit 4bd24c5, kept out of CI for its CPU time), calibration ends at VDD 1.58 V at
+every corner, and VOUT after the supply settles differs from the result of an en step by +0.730,
+-0.014 and +0.729 mV at tt, ss_cold and ff_hot (project row slow_ramp_vout, at most 1 mV either
+way). At tt and ff_hot the ramp keeps code 30 where an en step at the final supply finds 31; the
+same bench's en step with VDD held at 1.58 V finds 30 at every corner, so the search at the ramp's
+done point is sound and the difference is the chain's null moving with the supply across one code
+boundary (one trim step is about 0.73 mV at VOUT). The datasheet condition stands all the same: en
+should rise after VDD is in range, and VREF must be valid before VDD reaches 1.3 V.
 
 VREF draws 22.8 uA at tt besides the supply current (idd bench, same run). The trim codes found over
 0 to 65 C were 31 at tt and ff_hot and 30 at ss_cold. The ISFET model's temperature term is tc_vth =
