@@ -18,6 +18,14 @@ osdi '%s'
 """
 
 
+def trim_code_reading(at, supply="v(vdd)"):
+    """ngspice control lines, after a tran that saved d0 to d5, that print the trim code at a time
+    as trim_code. The code lines swing to VDD, so they are divided by the supply (a vector or a
+    number)."""
+    lines = " + ".join(f"{1 << bit}*v(xchain.xdut.d{bit})" for bit in range(6))
+    return f"let code = ({lines})/{supply}\nmeas tran trim_code find code at={at}"
+
+
 class Setting:
     """The corner that signoff hands a command bench."""
 

@@ -8,12 +8,6 @@ VDDG vdd vdd_gate 0
 VREF vref_source 0 1.2
 RVREF vref_source vref 100
 
-* bias_gen output stand-ins: 2 uA from a pmos mirror with 20 Meg output resistance
-IBS vdd ib_src 2u
-RBS vdd ib_src 20Meg
-IBG vdd ib_gate 2u
-RBG vdd ib_gate 20Meg
-
 * CVCC
 Xladder vref 0 vsref vcm vdref vtc d ref_ladder
 Xsrc vdd_src 0 ib_src vsref s s cvcc_src_amp
@@ -22,23 +16,8 @@ VIDS d drain 0
 Nisfet drain refe s 0 ph isfet
 Vph ph 0 7
 
-* ISFET pins
-CPD d 0 2p
-CPS s 0 2p
-CPG refe 0 2p
-
-* summer input resistor Ri into its summing node, held at VCM by the summer
-XRI refe sum 0 sky130_fd_pr__res_high_po w=0.35 l=430
-VSUM sum 0 0.75
-
-* wiring estimates
-CWD d 0 20f
-CWS s 0 20f
-CWG refe 0 20f
-CWSR vsref 0 20f
-CWDR vdref 0 20f
-CWBS ib_src 0 20f
-CWBG ib_gate 0 20f
+* bias stand-ins, ISFET pins, summer input resistor and wiring
+.include $ROOT/benches/cvcc_load.spice
 
 .control
 dc Vph 4 10 1

@@ -6,12 +6,6 @@ VDD vdd 0 {vdd}
 VREF vref_source 0 1.2
 RVREF vref_source vref 100
 
-* bias_gen output stand-ins: 2 uA from a pmos mirror with 20 Meg output resistance
-IBS vdd ib_src 2u
-RBS vdd ib_src 20Meg
-IBG vdd ib_gate 2u
-RBG vdd ib_gate 20Meg
-
 * CVCC, each loop opened for AC at its amplifier output
 Xladder vref 0 vsref vcm vdref vtc d ref_ladder
 Xsrc vdd 0 ib_src vsref s src_out cvcc_src_amp
@@ -30,23 +24,8 @@ IPS 0 src_out dc 0 ac 0
 VPG gate_out refe dc 0 ac 0
 IPG 0 gate_out dc 0 ac 0
 
-* ISFET pins
-CPD d 0 2p
-CPS s 0 2p
-CPG refe 0 2p
-
-* summer input resistor Ri into its summing node, held at VCM by the summer
-XRI refe sum 0 sky130_fd_pr__res_high_po w=0.35 l=430
-VSUM sum 0 0.75
-
-* wiring estimates
-CWD d 0 20f
-CWS s 0 20f
-CWG refe 0 20f
-CWSR vsref 0 20f
-CWDR vdref 0 20f
-CWBS ib_src 0 20f
-CWBG ib_gate 0 20f
+* bias stand-ins, ISFET pins, summer input resistor and wiring
+.include $ROOT/benches/cvcc_load.spice
 
 .control
 foreach ph 4 7 10

@@ -15,10 +15,6 @@ SETTLE = 20e-6
 # An en step with the supply held at the top of the BIAS_OK window: the code that a search at the
 # ramp's done point should find.
 HELD = 1.58
-# The code lines are read at the end of each run, with the supply at the case's final value
-# (divided by that value, as VDD starts at 0 V in the ramp).
-CODE = ("let code = (v(xchain.xdut.d0) + 2*v(xchain.xdut.d1) + 4*v(xchain.xdut.d2) + 8*v(xchain.xdut.d3)"
-        " + 16*v(xchain.xdut.d4) + 32*v(xchain.xdut.d5))/{supply}")
 
 ANALYSIS = """
 Vph ph 0 7
@@ -31,7 +27,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata slow_ramp.txt v(vdd) v(en) v(done) v(vout)
 %(code)s
-meas tran trim_code find code at=%(code_at)s
 .endc
 .end
 """
@@ -48,11 +43,12 @@ def body(setting):
                  "Ren_source en_source en 50\n", 50e-6),
     }
     supplies = {name: HELD if name == "held" else setting.vdd for name in cases}
-    decks = {name: chain_run.deck(setting, f"Lugtec slow supply ramp, case {name}",
-                                  stimulus + ANALYSIS % {"stop": f"{stop * 1e6:.3f}u",
-                                                         "code": CODE.format(supply=supplies[name]),
-                                                         "code_at": f"{(stop - 0.5e-6) * 1e6:.3f}u"})
-             for name, (stimulus, stop) in cases.items()}
+    decks = {}
+    for name, (stimulus, stop) in cases.items():
+        # read at the end of the run, divided by the case's final supply, as VDD starts at 0 V in the ramp
+        code = chain_run.trim_code_reading(f"{(stop - 0.5e-6) * 1e6:.3f}u", supplies[name])
+        decks[name] = chain_run.deck(setting, f"Lugtec slow supply ramp, case {name}",
+                                     stimulus + ANALYSIS % {"stop": f"{stop * 1e6:.3f}u", "code": code})
     logs = chain_run.run_all(setting, decks)
 
     levels = {}

@@ -23,11 +23,10 @@ tran 20n 44u
 set wr_singlescale
 set wr_vecnames
 wrdata tc.txt v(vout) v(done)
-let code = (v(xchain.xdut.d0) + 2*v(xchain.xdut.d1) + 4*v(xchain.xdut.d2) + 8*v(xchain.xdut.d3) + 16*v(xchain.xdut.d4) + 32*v(xchain.xdut.d5))/v(vdd)
-meas tran trim_code find code at=43.5u
+%s
 .endc
 .end
-"""
+""" % chain_run.trim_code_reading("43.5u")
 
 
 def body(setting):

@@ -233,3 +233,13 @@ def test_level_after_fails_on_a_short_tail():
     time = [k * 1e-7 for k in range(101)]
     with pytest.raises(measure.MeasureError):
         measure.level_after(time, [0.7] * len(time), 9.5e-6)
+
+
+# the trim code read in the command benches
+def test_trim_code_reading_weights_each_line_by_its_bit():
+    import chain_run
+    text = chain_run.trim_code_reading("43.5u", 1.58)
+    assert "1*v(xchain.xdut.d0) + 2*v(xchain.xdut.d1)" in text
+    assert "32*v(xchain.xdut.d5))/1.58" in text
+    assert text.endswith("meas tran trim_code find code at=43.5u")
+    assert chain_run.trim_code_reading("1u").split("\n")[0].endswith("/v(vdd)")

@@ -100,3 +100,10 @@ from the bridges driving the switch gates at the full supply while VDD was still
 slow-ramp bench's en step with VDD held at 1.58 V finds the same code as the ramp at every corner
 (30 at tt, against 31 at 1.8 V), so the search is sound and the null moves with the supply across one code boundary. It stays inside
 the project's 1 mV row; the datasheet asks for en after VDD is in range.
+
+## Mismatch draws follow the order of the devices
+When the CVCC benches' shared load (benches/cvcc_load.spice) was first included ahead of the CVCC
+instances, the 20 fixed seeds of cvcc_dc gave another spread of CVCC offset (-4.04 to +5.30 mV
+against -4.52 to +4.00 mV), because the summer input resistor then drew its mismatch first. The
+include sits where those lines were, and `signoff sim signoff/lugtec.toml cvcc_dc --corner tt`
+gives the earlier figures again. A bench edit that moves a device changes which seed falls where.
