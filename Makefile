@@ -6,8 +6,10 @@ BUILD  := build
 ISFET_OSDI := $(BUILD)/models/isfet.osdi
 SAR_SO     := $(BUILD)/sar/sar_cal_cosim.so
 GMID       := $(BUILD)/gmid/nfet_01v8.csv
+LAYOUTS    := $(BUILD)/layout/pnp_core.gds $(BUILD)/layout/summer.gds
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all models sar gmid test signoff chain slow-ramp cpu-times clean
+.PHONY: all models sar gmid layout test signoff chain slow-ramp cpu-times clean
 
 all: models sar gmid
 
@@ -16,6 +18,8 @@ models: $(ISFET_OSDI)
 sar: $(SAR_SO)
 
 gmid: $(GMID)
+
+layout: $(LAYOUTS)
 
 $(ISFET_OSDI): models/isfet.va
 	mkdir -p $(dir $@)
@@ -27,6 +31,13 @@ $(SAR_SO): rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 	cp rtl/sar_cal_cosim.sv $(BUILD)/sar/sar_cal_cosim.v
 	cd $(BUILD)/sar && ngspice vlnggen -- --top-module sar_cal_cosim \
 		$(CURDIR)/rtl/sar_cal.sv sar_cal_cosim.v > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
+	test -f $@
+
+# each layout script runs in a folder of its own and writes the GDS named by LAYOUT_GDS
+$(BUILD)/layout/%.gds: layout/%.tcl
+	rm -rf $@ $(BUILD)/layout/$* && mkdir -p $(BUILD)/layout/$*
+	cd $(BUILD)/layout/$* && LAYOUT_GDS=$(CURDIR)/$@ magic -dnull -noconsole -rcfile $(MAGICRC) \
+		$(CURDIR)/$< < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	test -f $@
 
 $(GMID): scripts/gmid.py

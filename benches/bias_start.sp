@@ -1,97 +1,74 @@
-bias_start: bias_gen start-up on an EN step, a fast and a slow VDD ramp
+bias_start: bias_gen start-up in the core on an EN step, a fast VDD ramp and a forced collapse
+.include $ROOT/levels/readout_core.spice
+.include $ROOT/levels/isfet_site.spice
 
-.param ten = 2u
-.param toff = 150u
-.param tre = 200u
-
-* supplies and enable
+* supplies and enable: copy a steps EN at 2 us, drops it at 100 us and raises it at 130 us
 VDDA vdda 0 {vdd}
 VDDB vddb 0 PWL(0 0 10u {vdd})
-VDDC vddc 0 PWL(0 0 200u {vdd} 210u {vdd} 310u 1.40)
-VENA ena_src 0 PWL(0 0 {ten} 0 {ten+10n} {vdd} {toff} {vdd} {toff+10n} 0 {tre} 0 {tre+10n} {vdd})
+VDDD vddd 0 {vdd}
+VENA ena_src 0 PWL(0 0 2u 0 2.01u {vdd} 100u {vdd} 100.01u 0 130u 0 130.01u {vdd})
 RENA ena_src ena 1k
 
 * bench reference, 1.2 V through 100 ohm for each copy
 VREF vref_src 0 1.2
 RREFA vref_src vrefa 100
 RREFB vref_src vrefb 100
-RREFC vref_src vrefc 100
-* summing node, held at VCM by the summer, at the far end of each Rt
-VCM vcm 0 0.75
+RREFD vref_src vrefd 100
 
-* copy a: EN step at 2 us, off at 150 us, on again at 200 us
-XA vdda 0 ena vrefa oka srca gatea suma cmpa iea bias_gen
+* A bench nfet pulls copy a's VN to VSS from 160 to 165 us, which collapses the reference
+* current with EN high.
+VFORCE force 0 PWL(0 0 160u 0 160.01u {vdd} 165u {vdd} 165.01u 0)
+XFORCE xa.xbias.vn force 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Copies a and b are the whole analog core in run mode at code 32, so every bias output drives
+* its own block and the pnp feeds the summer. The code line follows each copy's supply.
+* copy a: EN steps
+XA vdda 0 vrefa ena 0 0 0 0 0 0 vdda 0 0 cmpa oka da sa refea vouta readout_core
+XSA da refea sa ph 0 isfet_site
 * copy b: EN tied to VDD through a 10 us ramp
-XB vddb 0 vddb vrefb okb srcb gateb sumb cmpb ieb bias_gen
-* copy c: EN tied to VDD, 200 us ramp up, then down to 1.40 V for the falling threshold
-XC vddc 0 vddc vrefc okc srcc gatec sumc cmpc iec bias_gen
+XB vddb 0 vrefb vddb 0 0 0 0 0 0 vddb 0 0 cmpb okb db sb refeb voutb readout_core
+XSB db refeb sb ph 0 isfet_site
+Vph ph 0 7
 
-* copy a loads: each block's own diode nfet behind an ammeter, 20 fF of wiring per net
-CWA1 srca 0 20f
-CWA2 gatea 0 20f
-CWA3 suma 0 20f
-CWA4 cmpa 0 20f
-CWA5 iea 0 20f
-CWA6 oka 0 20f
-VISA srca lsrca 0
-VIGA gatea lgatea 0
-VIUA suma lsuma 0
-VICA cmpa lcmpa 0
-VIEA iea ea 0
-XLSA lsrca lsrca 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLGA lgatea lgatea 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLUA lsuma lsuma 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLCA lcmpa lcmpa 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPA ea vta 0 pnp_core
-CWA7 vta 0 20f
-RTA vta vcm 200k
+* output loads
+CLA vouta 0 2p
+RLA vouta 0 1Meg
+CLB voutb 0 2p
+RLB voutb 0 1Meg
 
-* copy b loads
-CWB1 srcb 0 20f
-CWB2 gateb 0 20f
-CWB3 sumb 0 20f
-CWB4 cmpb 0 20f
-CWB5 ieb 0 20f
-CWB6 okb 0 20f
-XLSB srcb srcb 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLGB gateb gateb 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLUB sumb sumb 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLCB cmpb cmpb 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPB ieb vtb 0 pnp_core
-CWB7 vtb 0 20f
-RTB vtb vcm 200k
-
-* copy c loads
-CWC1 srcc 0 20f
-CWC2 gatec 0 20f
-CWC3 sumc 0 20f
-CWC4 cmpc 0 20f
-CWC5 iec 0 20f
-CWC6 okc 0 20f
-XLSC srcc srcc 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLGC gatec gatec 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLUC sumc sumc 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLCC cmpc cmpc 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPC iec vtc 0 pnp_core
-CWC7 vtc 0 20f
-RTC vtc vcm 200k
+* Copy d is bias_gen alone on EN of copy a, with an ammeter in each output, for the current
+* prints only. Each output sinks into a diode nfet of the same size as its block's input.
+XD vddd 0 ena vrefd okd srcd gated sumd cmpd ied bias_gen
+VISD srcd lsrcd 0
+VIGD gated lgated 0
+VIUD sumd lsumd 0
+VICD cmpd lcmpd 0
+VIED ied ed 0
+XLSD lsrcd lsrcd 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLGD lgated lgated 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLUD lsumd lsumd 0 0 sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLCD lcmpd lcmpd 0 0 sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPD ed vtd 0 pnp_core
+CTD vtd 0 20f
 
 .control
 set num_threads=1
-save time v(vdda) v(vddb) v(vddc) v(ena) v(oka) v(okb) v(okc) v(xa.ns) v(xb.ns)
-save v(vrefa) i(VDDA) i(VISA) i(VIGA) i(VIUA) i(VICA) i(VIEA)
-tran 5n 310u 0 20n
+save time v(vdda) v(vddb) v(ena) v(oka) v(okb) v(xa.xbias.ns) v(xb.xbias.ns)
+save v(vrefd) i(VDDD) i(VISD) i(VIGD) i(VIUD) i(VICD) i(VIED)
+tran 5n 185u 0 20n
 
 * the reference current is read as its drop across Rs
 let ten = 2u
-let toff = 150u
-let tre = 200u
-let ia = v(xa.ns)
-let ib = v(xb.ns)
+let toff = 100u
+let tre = 130u
+let tco = 160u
+let tcr = 165u
+let ia = v(xa.xbias.ns)
+let ib = v(xb.xbias.ns)
 let last = length(time) - 1
 let index = vector(length(time))
 
-* case (i): last time outside 1% of final, from the EN edge
+* EN step: last time outside 1% of final, from the EN edge
 let ka0 = vecmin(index + (time lt 0.95 * toff) * 1e9)
 let fa = ia[ka0]
 let outa = (abs(ia - fa) gt 0.01 * fa) * (time lt 0.95 * toff)
@@ -99,38 +76,22 @@ let ka = vecmax(outa * index)
 let settle_a = (time[ka + 1] - ten) * 1e6
 echo "settle_us = $&settle_a"
 
-* case (ii): same, from the start of the 10 us ramp
+* 10 us ramp: same, from the start of the ramp
 let fb = ib[last]
 let outb = abs(ib - fb) gt 0.01 * fb
 let kb = vecmax(outb * index)
 let settle_b = time[kb + 1] * 1e6
 echo "settle_us = $&settle_b"
 
-* BIAS_OK after the EN step
+* BIAS_OK after the EN step, and low below 1.45 V on the ramp
 let upa = (v(oka) gt 0.5 * v(vdda)) * (time gt ten)
 let ja = vecmin(index + (1 - upa) * 1e9)
 let okdelay = (time[ja] - ten) * 1e6
 echo "bias_ok_us = $&okdelay"
-
-* supply monitor thresholds on the slow ramp
-let upc = (v(okc) gt 0.5 * v(vddc)) * (v(vddc) gt 1.0) * (time lt 200u)
-let jc = vecmin(index + (1 - upc) * 1e9)
-let vrise = v(vddc)[jc]
-echo "bias_ok_vdd_v = $&vrise"
-let downc = (v(okc) lt 0.5 * v(vddc)) * (time gt 210u)
-let dc = vecmin(index + (1 - downc) * 1e9)
-let vfall = v(vddc)[dc]
-let hyst = (vrise - vfall) * 1e3
-echo "bias_ok_fall_vdd_v = $&vfall"
-echo "monitor_hyst_mv = $&hyst"
-
-* BIAS_OK must stay low below 1.45 V on both ramps
-let earlyb = vecmax(v(okb) * (v(vddb) lt 1.45))
-let earlyc = vecmax(v(okc) * (v(vddc) lt 1.45) * (time lt 200u))
-let early = (earlyb + earlyc + abs(earlyb - earlyc)) / 2
+let early = vecmax(v(okb) * (v(vddb) lt 1.45))
 echo "bias_ok_early_v = $&early"
 
-* copy a switched off, then enabled again
+* EN low, then high again
 let offwin = (time gt toff + 5u) * (time lt tre)
 let okoff = vecmax(v(oka) * offwin)
 echo "bias_ok_off_v = $&okoff"
@@ -139,29 +100,47 @@ let jre = vecmin(index + (1 - upre) * 1e9)
 let redelay = (time[jre] - tre) * 1e6
 echo "bias_ok_reenable_us = $&redelay"
 
-* output currents of copy a just before it is switched off
-let isrc = i(VISA)[ka0] * 1e6
-let igate = i(VIGA)[ka0] * 1e6
-let isum = i(VIUA)[ka0] * 1e6
-let icmp = i(VICA)[ka0] * 1e6
-let ipnp = i(VIEA)[ka0] * 1e6
+* forced collapse: BIAS_OK low within 2 us, then a restart once VN is let go
+let held = (time gt tco + 2u) * (time lt tcr)
+let collapsed = vecmax(v(oka) * held)
+echo "bias_ok_collapse_v = $&collapsed"
+let ko = vecmin(index + (time lt tco) * 1e9) - 1
+let fo = ia[ko]
+let dropped = vecmax(ia * held)
+let share = dropped / fo * 100
+echo "collapse_current_pct = $&share"
+let outr = (abs(ia - fo) gt 0.01 * fo) * (time gt tcr)
+let kr = vecmax(outr * index)
+let settle_r = (time[kr + 1] - tcr) * 1e6
+echo "settle_us = $&settle_r"
+let upr = (v(oka) gt 0.5 * v(vdda)) * (time gt tcr)
+let jr = vecmin(index + (1 - upr) * 1e9)
+let okrestart = (time[jr] - tcr) * 1e6
+echo "bias_ok_restart_us = $&okrestart"
+
+* output currents of copy d before EN drops
+let isrc = i(VISD)[ka0] * 1e6
+let igate = i(VIGD)[ka0] * 1e6
+let isum = i(VIUD)[ka0] * 1e6
+let icmp = i(VICD)[ka0] * 1e6
+let ipnp = i(VIED)[ka0] * 1e6
 echo "ib_src_ua = $&isrc"
 echo "ib_gate_ua = $&igate"
 echo "ib_sum_ua = $&isum"
 echo "ib_cmp_ua = $&icmp"
 echo "ie_pnp_ua = $&ipnp"
 
-* supply current with EN high and EN low, averaged over quiet windows
+* bias_gen supply current with EN high and EN low, averaged over quiet windows
 * A single sample of a transient supply current is only good to a few 100 nA, so we average.
-let onwin = (time gt 120u) * (time lt 145u)
-let offwin2 = (time gt 170u) * (time lt 195u)
-let qon = integ(i(VDDA) * onwin)
-let qoff = integ(i(VDDA) * offwin2)
+let onwin = (time gt 70u) * (time lt 95u)
+let offwin2 = (time gt 110u) * (time lt 125u)
+let qon = integ(i(VDDD) * onwin)
+let qoff = integ(i(VDDD) * offwin2)
 let idd_on = -qon[last] / 25u * 1e6
-let idd_off = -qoff[last] / 25u * 1e9
+let idd_off = -qoff[last] / 15u * 1e9
 echo "idd_en_ua = $&idd_on"
 echo "idd_off_na = $&idd_off"
-let iref = (1.2 - v(vrefa)[ka0]) / 100 * 1e6
+let iref = (1.2 - v(vrefd)[ka0]) / 100 * 1e6
 echo "vref_ua = $&iref"
 .endc
 .end

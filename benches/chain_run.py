@@ -59,15 +59,16 @@ def expand(path, seen=()):
     return "".join(lines)
 
 
-def deck(setting, title, stimulus, temperature=None):
-    """A chain deck at the corner, optionally at another temperature."""
+def deck(setting, title, stimulus, temperature=None, fixture="chain_fixture.spice"):
+    """A chain deck at the corner around one of the bench fixtures, optionally at another
+    temperature."""
     header = setting.header
     if temperature is not None:
         header, count = re.subn(r"^\.temp\s+\S+", f".temp {temperature}", header, flags=re.M)
         if count != 1:
             raise measure.MeasureError("the header does not set the temperature once")
     return "\n".join([title, header, setting.netlist,
-                      expand(os.path.join(ROOT, "benches", "chain_fixture.spice")), stimulus])
+                      expand(os.path.join(ROOT, "benches", fixture)), stimulus])
 
 
 def run(workdir, text, timeout=1800):

@@ -90,9 +90,13 @@ XMO_IE_12 IE_PNP VP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58
 * current detector
 * A unit copy pulls D up against a replica of MN2 with 2x RS (eight units and RX). The replica
 * sinks about 60% of the reference, and RPD (4 Mohm) takes the rest until D crosses the
-* inverter at about 80% of the final current. RPD is then switched out so D rises to VDD, which
-* gives hysteresis and no crowbar current in the inverter. With no current D sits at VSS on RPD.
+* inverter at about 80% of the final current. RPD stays in, so D falls whenever the reference
+* current collapses, even with EN high, and DB then arms the start-up again. Once fired, a half
+* unit joins the pull-up, which pins D near VDD (no crowbar current in the inverter at low
+* resistor corners) and gives hysteresis.
 XMD D VP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDH DH VP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half unit, 0.5 uA
+XMDS D DB DH VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on once fired
 XMX_1 D VN NX VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMX_2 D VN NX VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMX_3 D VN NX VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -114,9 +118,7 @@ XRX10 rx9 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=68
 XRPD1 D rpd1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XRPD2 rpd1 rpd2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XRPD3 rpd2 rpd3 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRPD4 rpd3 NPD VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XMPD NPD DB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPD2 NPD ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRPD4 rpd3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XMI1N DB D VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI1P DB D VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMI2N DD DB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
