@@ -1,6 +1,7 @@
 # Lugtec build: compiled models, the SAR logic for d_cosim, gm/ID tables, tests and sign-off.
 
 PYTHON ?= python3
+SHELL  := /bin/bash
 BUILD  := build
 
 ISFET_OSDI := $(BUILD)/models/isfet.osdi
@@ -9,7 +10,7 @@ GMID       := $(BUILD)/gmid/nfet_01v8.csv
 LAYOUTS    := $(BUILD)/layout/pnp_core.gds $(BUILD)/layout/summer.gds
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all models sar gmid layout test signoff chain slow-ramp cpu-times clean
+.PHONY: all models sar gmid layout test signoff chain slow-ramp tc-mismatch crossings cpu-times clean
 
 all: models sar gmid
 
@@ -59,8 +60,19 @@ clean:
 
 # en tied high through a slow supply ramp, every corner; minutes of CPU, so not part of CI
 slow-ramp: all
-	signoff sim benches/slow_ramp.toml slow_ramp --corner tt,ss_cold,ff_hot -j 1 | tee $(BUILD)/slow_ramp.log
+	set -o pipefail; signoff sim benches/slow_ramp.toml slow_ramp --corner tt,ss_cold,ff_hot -j 1 | tee $(BUILD)/slow_ramp.log
+
+# residual TC on five fixed mismatch seeds at tt; minutes of CPU, so not part of CI
+tc-mismatch: all
+	set -o pipefail; signoff sim benches/tc_mismatch.toml tc --corner tt --samples 5 --out $(BUILD)/signoff/tc_mismatch -j 3 | tee $(BUILD)/tc_mismatch.log
+
+# each block's shortest bench, startup and tc at the crossings of the ranges; not part of CI
+CROSSINGS := ss_cold_rc_typ,ff_hot_low_vdd,ss_cold_rc_low,ff_hot_rc_high
+CROSSING_BENCHES := cvcc_dc cvcc_loop summer_loop comparator bias_start bias_monitor pnp_dc sens startup tc
+crossings: all
+	set -o pipefail; signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+		--out $(BUILD)/signoff/crossings -j 3 | tee $(BUILD)/crossings.log
 
 # CPU time of each bench at tt, one nominal run at a time
 cpu-times: all
-	$(PYTHON) scripts/bench_times.py signoff/lugtec.toml | tee $(BUILD)/cpu_times.md
+	set -o pipefail; $(PYTHON) scripts/bench_times.py signoff/lugtec.toml | tee $(BUILD)/cpu_times.md

@@ -16,7 +16,7 @@ XM4 x d1 VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=4 nf=1 ad=6.96 as=6.96 pd=48.58 
 XM6 VOUT x VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ gm/ID 12 at 16 uA, short L keeps the second pole near 10 MHz
 
 * Miller compensation with nulling resistor
-XRZ x cz VSS sky130_fd_pr__res_high_po w=0.69 l=22 $ about 11 k, above 1/gm6, puts the zero in the left half plane
+XRZ x cz VSS sky130_fd_pr__res_high_po_0p69 w=0.69 l=22 $ about 11 k, above 1/gm6, puts the zero in the left half plane
 XCC cz VOUT sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF
 
 * Lead across Rf, about C(sum)/(3+2k). The summing node carries about 0.3 pF of switch
@@ -39,73 +39,73 @@ XSF f_end VDD sum VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10
 * Gain resistors, all from one 50 k unit. The narrow 0.35 um body keeps its capacitance
 * on the summing node small.
 * Rf = 400 k
-XRF1 VOUT f1 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
-XRF2 f1 f2 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
-XRF3 f2 f3 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
-XRF4 f3 f4 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
-XRF5 f4 f5 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
-XRF6 f5 f6 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
-XRF7 f6 f7 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
-XRF8 f7 f_end VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
+XRF1 VOUT f1 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29 $ 50 k unit
+XRF2 f1 f2 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29 $ 50 k unit
+XRF3 f2 f3 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29 $ 50 k unit
+XRF4 f3 f4 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29 $ 50 k unit
+XRF5 f4 f5 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29 $ 50 k unit
+XRF6 f5 f6 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29 $ 50 k unit
+XRF7 f6 f7 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29 $ 50 k unit
+XRF8 f7 f_end VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29 $ 50 k unit
 
 * Ri = Rf
-XRG1 VG g1 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
-XRG2 g1 g2 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
-XRG3 g2 g3 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
-XRG4 g3 g4 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
-XRG5 g4 g5 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
-XRG6 g5 g6 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
-XRG7 g6 g7 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
-XRG8 g7 g_end VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
+XRG1 VG g1 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29 $ 50 k unit
+XRG2 g1 g2 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29 $ 50 k unit
+XRG3 g2 g3 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29 $ 50 k unit
+XRG4 g3 g4 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29 $ 50 k unit
+XRG5 g4 g5 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29 $ 50 k unit
+XRG6 g5 g6 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29 $ 50 k unit
+XRG7 g6 g7 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29 $ 50 k unit
+XRG8 g7 g_end VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29 $ 50 k unit
 
 * Rt = Rf - R1||R2 of the pnp divider. R1||R2 is 110 k (136 k and 567 k), so Rt is six
 * shortened units of 48.4 k. Keep this in step with pnp_core.
-XRT1 VT t1 VSS sky130_fd_pr__res_high_po w=0.35 l=47.6 $ 48.4 k unit
-XRT2 t1 t2 VSS sky130_fd_pr__res_high_po w=0.35 l=47.6 $ 48.4 k unit
-XRT3 t2 t3 VSS sky130_fd_pr__res_high_po w=0.35 l=47.6 $ 48.4 k unit
-XRT4 t3 t4 VSS sky130_fd_pr__res_high_po w=0.35 l=47.6 $ 48.4 k unit
-XRT5 t4 t5 VSS sky130_fd_pr__res_high_po w=0.35 l=47.6 $ 48.4 k unit
-XRT6 t5 t_end VSS sky130_fd_pr__res_high_po w=0.35 l=47.6 $ 48.4 k unit
+XRT1 VT t1 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=47.6 $ 48.4 k unit
+XRT2 t1 t2 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=47.6 $ 48.4 k unit
+XRT3 t2 t3 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=47.6 $ 48.4 k unit
+XRT4 t3 t4 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=47.6 $ 48.4 k unit
+XRT5 t4 t5 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=47.6 $ 48.4 k unit
+XRT6 t5 t_end VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=47.6 $ 48.4 k unit
 
 * Ri' = Rf from VCM
-XRGC1 VCM gc1 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
-XRGC2 gc1 gc2 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
-XRGC3 gc2 gc3 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
-XRGC4 gc3 gc4 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
-XRGC5 gc4 gc5 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
-XRGC6 gc5 gc6 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
-XRGC7 gc6 gc7 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
-XRGC8 gc7 gc_end VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
+XRGC1 VCM gc1 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29 $ 50 k unit
+XRGC2 gc1 gc2 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29 $ 50 k unit
+XRGC3 gc2 gc3 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29 $ 50 k unit
+XRGC4 gc3 gc4 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29 $ 50 k unit
+XRGC5 gc4 gc5 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29 $ 50 k unit
+XRGC6 gc5 gc6 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29 $ 50 k unit
+XRGC7 gc6 gc7 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29 $ 50 k unit
+XRGC8 gc7 gc_end VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29 $ 50 k unit
 
 * Rt' = Rt + R1||R2 = Rf from VCM
-XRTC1 VCM tc1 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
-XRTC2 tc1 tc2 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
-XRTC3 tc2 tc3 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
-XRTC4 tc3 tc4 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
-XRTC5 tc4 tc5 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
-XRTC6 tc5 tc6 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
-XRTC7 tc6 tc7 VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
-XRTC8 tc7 tc_end VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
+XRTC1 VCM tc1 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29 $ 50 k unit
+XRTC2 tc1 tc2 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29 $ 50 k unit
+XRTC3 tc2 tc3 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29 $ 50 k unit
+XRTC4 tc3 tc4 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29 $ 50 k unit
+XRTC5 tc4 tc5 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29 $ 50 k unit
+XRTC6 tc5 tc6 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29 $ 50 k unit
+XRTC7 tc6 tc7 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29 $ 50 k unit
+XRTC8 tc7 tc_end VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29 $ 50 k unit
 
 * Trim paths, from a 200 k unit of the same width
 * Rtrim = Rf/k less the trim DAC's own 150 k source resistance at mid code
-XRM1 VTRIM m1 VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 k unit
-XRM2 m1 m2 VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 k unit
-XRM3 m2 m3 VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 k unit
-XRM4 m3 m4 VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 k unit
-XRM5 m4 m5 VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 k unit
-XRM6 m5 m6 VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 k unit
-XRM7 m6 m7 VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 k unit
-XRM8 m7 sum VSS sky130_fd_pr__res_high_po w=0.35 l=49.29 $ 50 k unit
+XRM1 VTRIM m1 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=200 $ 200 k unit
+XRM2 m1 m2 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=200 $ 200 k unit
+XRM3 m2 m3 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=200 $ 200 k unit
+XRM4 m3 m4 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=200 $ 200 k unit
+XRM5 m4 m5 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=200 $ 200 k unit
+XRM6 m5 m6 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=200 $ 200 k unit
+XRM7 m6 m7 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=200 $ 200 k unit
+XRM8 m7 sum VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29 $ 50 k unit
 
 * Rtc = Rf/k from VTC
-XRC1 VTC c1 VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 k unit
-XRC2 c1 c2 VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 k unit
-XRC3 c2 c3 VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 k unit
-XRC4 c3 c4 VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 k unit
-XRC5 c4 c5 VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 k unit
-XRC6 c5 c6 VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 k unit
-XRC7 c6 c7 VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 k unit
-XRC8 c7 sum VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 k unit
+XRC1 VTC c1 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=200 $ 200 k unit
+XRC2 c1 c2 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=200 $ 200 k unit
+XRC3 c2 c3 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=200 $ 200 k unit
+XRC4 c3 c4 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=200 $ 200 k unit
+XRC5 c4 c5 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=200 $ 200 k unit
+XRC6 c5 c6 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=200 $ 200 k unit
+XRC7 c6 c7 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=200 $ 200 k unit
+XRC8 c7 sum VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=200 $ 200 k unit
 
 .ends summer
