@@ -12,7 +12,7 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all models sar gmid layout test signoff chain slow-ramp tc-mismatch crossings cpu-times clean
 
-all: models sar gmid
+all: models sar gmid layout
 
 models: $(ISFET_OSDI)
 

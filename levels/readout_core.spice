@@ -17,23 +17,19 @@ Xtrim VDD VSS VREF D0 D1 D2 D3 D4 D5 vtrim trim_dac
 Xsum VDD VSS ib_sum vcm REFE vt vtrim vtc TIE VOUT summer
 Xcmp VDD VSS ib_cmp CMP_EN CLK VOUT vcm CMP comparator
 
-* estimated wiring between blocks, 20 fF a net
+* Estimated wiring between blocks, 20 fF a net. The nets that end on a drawn cell (pnp_core or
+* the summer) and one other block (ib_sum, ie_pnp, vt, vtrim, vtc, VOUT) carry their extracted
+* wiring instead. Nets shared by several schematic blocks keep the estimate.
 Cw_ib_src ib_src VSS 20f
 Cw_ib_gate ib_gate VSS 20f
-Cw_ib_sum ib_sum VSS 20f
 Cw_ib_cmp ib_cmp VSS 20f
-Cw_ie_pnp ie_pnp VSS 20f
 Cw_vsref vsref VSS 20f
 Cw_vcm vcm VSS 20f
 Cw_vdref vdref VSS 20f
-Cw_vtc vtc VSS 20f
-Cw_vt vt VSS 20f
-Cw_vtrim vtrim VSS 20f
 Cw_vref VREF VSS 20f
 Cw_d D VSS 20f
 Cw_s S VSS 20f
 Cw_refe REFE VSS 20f
-Cw_vout VOUT VSS 20f
 Cw_cmp CMP VSS 20f
 Cw_bias_ok BIAS_OK VSS 20f
 .ends readout_core

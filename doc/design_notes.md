@@ -107,3 +107,34 @@ instances, the 20 fixed seeds of cvcc_dc gave another spread of CVCC offset (-4.
 against -4.52 to +4.00 mV), because the summer input resistor then drew its mismatch first. The
 include sits where those lines were, and `signoff sim signoff/lugtec.toml cvcc_dc --corner tt`
 gives the earlier figures again. A bench edit that moves a device changes which seed falls where.
+
+## BIAS_OK held high through a collapse of the reference
+Once the current detector fired, its pull-down RPD and the start-up sense resistor RQ were both
+switched out. A collapse of the reference current with EN high then left the detector node
+floating high, so BIAS_OK stayed high and the start-up stayed disarmed: a stable state with no
+bias. RPD now stays in, so the node falls whenever the current does, and DB arms the start-up
+again. For hysteresis, and to pin the node at VDD at the low resistor corner where RPD alone
+would leave the inverter half on, a half-unit pfet joins the pull-up once the detector has fired.
+The bias_start bench pulls VN to VSS for 5 us with EN high. BIAS_OK reads at most 3.1 mV within 2 us, and
+the reference comes back within 1% in 0.75 to 1.27 us after release over the three corners
+(`signoff sim signoff/lugtec.toml bias_start --corner tt,ss_cold,ff_hot`).
+
+## Bias start-up bench with the whole core as its load
+Loading every bias output with its own block made the old three-copy start-up transient take
+five minutes of CPU, since each copy became a whole analog core over 310 us. The supply
+monitor's slow ramp depends on bias_gen alone, so it moved to a bench of its own (bias_monitor),
+and the start-up bench now ends at 185 us with two core copies.
+
+## Dummy pnp with floating bases
+The kit's pnp cell draws its base and collector rings in local interconnect only, with no
+metal1. Each drawn cell needs a strap between the two rings, and each dummy a strap to its
+emitter as well, or LVS finds the dummies unshorted and the bases open.
+
+## Summer layout rule misses
+The first summer layout failed DRC in four places. On the L = 0.15 inverter devices the
+source and drain stubs clipped the wide gate contact (metal1 spacing), so the stubs now sit at
+least 0.305 um from the gate centre. The trim array's VSS tracks crossed the switch gate line
+tieb and shorted it, so that array reaches only the right-hand VSS columns. The vias beside
+the MIM capacitors sat 0.55 um from the bottom plate against 1.2 um (capm.2b) and 1.34 um
+(capm.11), and are now 1.8 um away. With one tap a row, Magic's latch-up rules (diffusion within
+15 um of a tap) failed, so taps sit at the row ends and at the centre of each ABBA group.
