@@ -1,4 +1,4 @@
-comparator offset, preamp gain and supply current
+comparator offset, preamp gain and supply current, biased by bias_gen
 
 * supplies, with the cell on its own source so its current can be read alone
 VDD vdd 0 {vdd}
@@ -6,26 +6,38 @@ VDDC vddc 0 {vdd}
 RH1 vdd half 1Meg
 RH2 half 0 1Meg
 
-* stands for bias_gen's IB_CMP output
-IIB vdd ib 2u
-RIB vdd ib 20Meg
-CIB ib 0 20f
+* reference and enable
+Vref_source vref_source 0 1.2
+Rref_source vref_source vref 100
+Ven_source en_source 0 {vdd}
+Ren_source en_source en 50
 
-* INN from the ladder's VCM tap, which also carries the 10 uA ISFET drain load on D
-VREFS vrefs 0 1.2
-RREF vrefs vref 100
-XL vref 0 vsref vcm vdref vtc dnode ref_ladder
-RD dnode 0 90k
-CVCM vcm 0 20f
+* IB_CMP from bias_gen through an ammeter. A whole chain here makes the 230 us transient 30
+* times slower, so each other bias output goes into a copy of its block's input diode and
+* IE_PNP into pnp_core, which load bias_gen as the chain does.
+Xbias vdd 0 en vref bias_ok ib_src ib_gate ib_sum ib_cmp_out ie_pnp bias_gen
+Vib_cmp ib_cmp_out ib_cmp 0
+XMsrc_load ib_src ib_src 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMgate_load1 ib_gate ib_gate 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgate_load2 ib_gate ib_gate 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsum_load ib_sum ib_sum 0 0 sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Vie_pnp ie_pnp e_pnp 0
+Xpnp e_pnp vt 0 pnp_core
 
-* INP: 6 mV ramp up over 100 us and back, through the summer's output impedance and load
+* INN from the ladder's VCM tap, with the 10 uA ISFET drain current on D
+Xladder vref 0 vsref vcm vdref vtc d ref_ladder
+Rdrain d 0 90k
+
+* INP: 6 mV ramp up over 100 us and back, through the summer's output impedance and load.
+* VGAIN carries only the AC input for the preamp gain.
 VRAMP src 0 PWL(0 0.747 5u 0.747 105u 0.753 110u 0.753 210u 0.747)
-RS src inp 1k
+VGAIN src_gain src dc 0 ac 1
+RS src_gain inp 1k
 CINP inp 0 2p
 
 * 1 MHz clock with falling edges at 0.5 us + n us, and EN dropping at 212 us for the idle current
 VCLK clk 0 PULSE({vdd} 0 0.5u 10n 10n 490n 1u)
-VEN en 0 PWL(0 {vdd} 212u {vdd} 212.01u 0)
+VEN cmp_en 0 PWL(0 {vdd} 212u {vdd} 212.01u 0)
 
 * The latch decides within 2 ns of its tail turning on. This source only places time points
 * every 0.5 ns through each decision, since a coarser step there flips decisions.
@@ -33,42 +45,65 @@ VMARK mark 0 PWL(0 0 0.504u 0 0.5045u 0 0.505u 0 0.5055u 0 0.506u 0 0.5065u 0 0.
 + 0.508u 0 0.5085u 0 0.509u 0 0.5095u 0 0.51u 0 0.5105u 0 0.511u 0 0.5115u 0 0.512u 0 0.5125u 0
 + 0.513u 0 0.5135u 0 0.514u 0 1u 0) r=0
 RMARK mark 0 1k
-COUT out 0 20f
 
-XC vddc 0 ib en clk inp vcm out comparator
+Xcmp vddc 0 ib_cmp cmp_en clk inp vcm cmp comparator
+
+* estimated wiring between blocks, 20 fF a net
+Cw_ib_src ib_src 0 20f
+Cw_ib_gate ib_gate 0 20f
+Cw_ib_sum ib_sum 0 20f
+Cw_ib_cmp ib_cmp 0 20f
+Cw_ie_pnp ie_pnp 0 20f
+Cw_vcm vcm 0 20f
+Cw_vt vt 0 20f
+Cw_vref vref 0 20f
+Cw_cmp cmp 0 20f
+Cw_bias_ok bias_ok 0 20f
 
 .control
 set num_threads=1
 option noinit
 
-* preamp gain around the input common mode, latch held in reset
-dc vramp 0.745 0.755 0.0005
-let vdiff = v(xc.pos) - v(xc.neg)
-let last = length(vdiff) - 1
-let gain = (vdiff[last] - vdiff[0]) / 0.01
-let outcm = (v(xc.pos)[10] + v(xc.neg)[10]) / 2
-echo "preamp_gain = $&gain"
+* preamp gain at the start of the ramp, latch held in reset
+op
+let starved = (i(Vib_cmp) lt 1e-6) + (i(Vie_pnp) lt 6e-6)
+if starved > 0
+  echo "error: bias_gen is not running"
+  quit 1
+end
+let ibias = i(Vib_cmp) * 1e6
+let outcm = (v(xcmp.pos) + v(xcmp.neg)) / 2
+echo "ib_cmp_ua = $&ibias"
 echo "preamp_cm_v = $&outcm"
+ac lin 1 1k 1k
+let gain = mag(v(xcmp.pos) - v(xcmp.neg))
+echo "preamp_gain = $&gain"
 
 * offset: input at the first high decision on the way up and the first low one on the way down
+save v(cmp) v(half) v(inp) v(vcm) i(vddc) i(Vib_cmp)
 tran 10n 230u
+let bias_low = vecmin(i(Vib_cmp))
+if bias_low < 1e-6
+  echo "error: bias_gen stopped during the ramp"
+  quit 1
+end
 let tup = -1
 let tdn = -1
-meas tran tup when v(out)=v(half) rise=1 from=5u
-meas tran tdn when v(out)=v(half) fall=1 from=106u
+meas tran tup when v(cmp)=v(half) rise=1 from=5u > /dev/null
+meas tran tdn when v(cmp)=v(half) fall=1 from=106u > /dev/null
 if tup < 0 or tdn < 0
   echo "error: the comparator did not switch within the ramp"
   quit 1
 end
 let vin = v(inp) - v(vcm)
-meas tran vup find vin at=tup
-meas tran vdn find vin at=tdn
+meas tran vup find vin at=tup > /dev/null
+meas tran vdn find vin at=tdn > /dev/null
 let offset = 1000 * (vup + vdn) / 2
 echo "offset_mv = $&offset"
 
 * supply current of the cell, EN high and EN low
-meas tran ion avg i(vddc) from=10u to=200u
-meas tran ioff avg i(vddc) from=220u to=230u
+meas tran ion avg i(vddc) from=10u to=200u > /dev/null
+meas tran ioff avg i(vddc) from=220u to=230u > /dev/null
 let idd_on = -1e6 * ion
 let idd_off = -1e6 * ioff
 echo "idd_en_ua = $&idd_on"

@@ -1,26 +1,40 @@
-CVCC operating point from pH 4 to 10
-.model isfet isfet
+CVCC operating point from pH 4 to 10, with bias_gen and the summer as its neighbours
+.param code=32 tie_on=0
 
 * supplies, each amplifier on its own branch for the current print
 VDD vdd 0 {vdd}
 VDDS vdd vdd_src 0
 VDDG vdd vdd_gate 0
-VREF vref_source 0 1.2
-RVREF vref_source vref 100
 
-* CVCC
-Xladder vref 0 vsref vcm vdref vtc d ref_ladder
+.include $ROOT/benches/chain_blocks.spice
+
+* pH 7, and for the transient a slow ramp on top of it from pH -8 to 22
+Vph ph ph_ramp 7
+Vph_ramp ph_ramp 0 PWL(0 0 20u 0 1520u 15 1540u 15 4540u -15)
+
+* CVCC, and the summer in run mode on REFE with the comparator off on VOUT
 Xsrc vdd_src 0 ib_src vsref s s cvcc_src_amp
 Xgate vdd_gate 0 ib_gate d vdref refe cvcc_gate_amp
-VIDS d drain 0
-Nisfet drain refe s 0 ph isfet
-Vph ph 0 7
-
-* bias stand-ins, ISFET pins, summer input resistor and wiring
-.include $ROOT/benches/cvcc_load.spice
+Xsum vdd 0 ib_sum vcm refe vt vtrim vtc tie vout summer
+Xcmp vdd 0 ib_cmp tie vdd vout vcm cmp comparator
 
 .control
+set num_threads=1
+* The comparator's SR latch keeps Newton from converging on the operating point, and ngspice's
+* gmin stepping then takes 3000 iterations a point. Source stepping alone takes a quarter of that
+* and lands on the same solution.
+option gminsteps=0
+
 dc Vph 4 10 1
+
+* A DC solution can leave bias_gen in its zero-current state. Then nothing below means
+* anything, so the run stops before printing a figure.
+let starved = (vecmin(i(Vib_src)) lt 1e-6) + (vecmin(i(Vib_gate)) lt 1e-6) + (vecmin(i(Vib_sum)) lt 1e-6) + (vecmin(i(Vib_cmp)) lt 1e-6) + (vecmin(i(Vie_pnp)) lt 6e-6)
+if starved > 0
+  echo "error: bias_gen is not running in the pH sweep"
+  quit 1
+end
+
 let vds = v(d) - v(s)
 let index = 0
 while index < 7
@@ -39,17 +53,34 @@ let vg_slope = (vg[6] - vg[0])/6*1e3
 echo "vg_slope_mv_per_ph = $&vg_slope"
 let source_current = i(VDDS)*1e6
 let gate_current = i(VDDG)*1e6
-let ids = i(VIDS)*1e6
+let ids = i(Vids)*1e6
 let value = ids[3]
 echo "ids_ua = $&value"
 let value = source_current[3]
 echo "src_amp_ua = $&value"
 let value = gate_current[3]
 echo "gate_amp_ua = $&value"
+let bias = i(Vib_src)*1e6
+let value = bias[3]
+echo "ib_src_ua = $&value"
+let bias = i(Vib_gate)*1e6
+let value = bias[3]
+echo "ib_gate_ua = $&value"
+let output = v(vout)
+let value = output[3]
+echo "vout_ph7_v = $&value"
 
 * REFE range over which Vds stays within 5 mV. The ph input runs past 0 to 14 here only to push
-* the threshold, and so REFE, to where the gate amplifier runs out of swing.
-dc Vph -8 22 0.25
+* the threshold, and so REFE, to where the gate amplifier runs out of swing. A DC sweep of the
+* whole chain takes seconds a point, so the range comes from a ramp of 10 pH/ms, slow enough
+* against the loops' 0.5 MHz that the tracking error stays under 0.2 mV.
+save v(d) v(s) v(refe) i(Vib_src) i(Vib_gate)
+tran 2u 4540u 20u
+let starved = (vecmin(i(Vib_src)) lt 1e-6) + (vecmin(i(Vib_gate)) lt 1e-6)
+if starved > 0
+  echo "error: bias_gen is not running in the pH ramp"
+  quit 1
+end
 let held = abs(v(d) - v(s) - 0.5) lt 5e-3
 let refe_low = vecmin(v(refe)*held + 9*(1 - held))
 let refe_high = vecmax(v(refe)*held)
@@ -57,8 +88,12 @@ echo "refe_held_low_v = $&refe_low"
 echo "refe_held_high_v = $&refe_high"
 
 * V_G drift at pH 7, 0 to 65 C, at this corner's process
-alter Vph dc = 7
 dc temp 0 65 65
+let starved = (vecmin(i(Vib_src)) lt 1e-6) + (vecmin(i(Vib_gate)) lt 1e-6)
+if starved > 0
+  echo "error: bias_gen is not running at 0 or 65 C"
+  quit 1
+end
 let vg = v(refe)
 let vg_tc = (vg[1] - vg[0])/65*1e3
 echo "vg_tc_mv_per_c = $&vg_tc"

@@ -1,17 +1,16 @@
-CVCC loop gains at pH 4, 7 and 10
-.model isfet isfet
+CVCC loop gains at pH 4, 7 and 10, with bias_gen and the summer as its neighbours
+.param code=32 tie_on=0
 
-* supplies
 VDD vdd 0 {vdd}
-VREF vref_source 0 1.2
-RVREF vref_source vref 100
+Vph ph 0 7
 
-* CVCC, each loop opened for AC at its amplifier output
-Xladder vref 0 vsref vcm vdref vtc d ref_ladder
+.include $ROOT/benches/chain_blocks.spice
+
+* CVCC, each loop opened for AC at its amplifier output; the summer in run mode on REFE
 Xsrc vdd 0 ib_src vsref s src_out cvcc_src_amp
 Xgate vdd 0 ib_gate d vdref gate_out cvcc_gate_amp
-Nisfet d refe s 0 ph isfet
-Vph ph 0 7
+Xsum vdd 0 ib_sum vcm refe vt vtrim vtc tie vout summer
+Xcmp vdd 0 ib_cmp tie vdd vout vcm cmp comparator
 
 * Loop probes after Tian et al., "Striving for small-signal stability" (IEEE Circuits and Devices
 * Magazine, 2001). Each amplifier output gets a series voltage and a shunt current injection, both
@@ -24,12 +23,23 @@ IPS 0 src_out dc 0 ac 0
 VPG gate_out refe dc 0 ac 0
 IPG 0 gate_out dc 0 ac 0
 
-* bias stand-ins, ISFET pins, summer input resistor and wiring
-.include $ROOT/benches/cvcc_load.spice
-
 .control
+set num_threads=1
+* The comparator's SR latch keeps Newton from converging on the operating point, and ngspice's
+* gmin stepping then takes 3000 iterations a point. Source stepping alone takes a quarter of that
+* and lands on the same solution.
+option gminsteps=0
 foreach ph 4 7 10
   alter Vph dc = $ph
+
+  * Each ac below solves the same operating point again. It is checked here once, since
+  * bias_gen can settle in its zero-current state and every margin would then be void.
+  op
+  let starved = (i(Vib_src) lt 1e-6) + (i(Vib_gate) lt 1e-6) + (i(Vib_sum) lt 1e-6)
+  if starved > 0
+    echo "error: bias_gen is not running at pH $ph"
+    quit 1
+  end
 
   * source loop, gate loop closed
   alter @VPG[acmag] = 0

@@ -19,7 +19,8 @@ XMsrc_load ib_src ib_src 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.5
 XMgate_load ib_gate ib_gate 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xpnp ie_pnp vt_unused 0 pnp_core
 
-* V_G and V_T held at VCM through their run-mode source resistances
+* V_G and V_T held at VCM through their run-mode source resistances. These followers are the
+* stated condition of the offset rows, not a stand-in for the CVCC and pnp_core, so they stay.
 Evg vg_source 0 vcm 0 1
 Rvg vg_source vg {r_vg_source}
 Evt vt_source 0 vcm 0 1

@@ -12,15 +12,16 @@ XMPR pref pref VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=1
 XMT1 tail pref VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMT2 tail pref VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* input pair at 2 uA each, gm/ID 17 in weak inversion. L = 0.5 has the lowest |Vth| with usable
-* gain, and the width keeps |Vgs| near 0.9 V at the 0.4 V common mode. Bulk to the tail to drop
-* the body effect.
-XM1 n1 INP tail tail sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XM2 n2 INN tail tail sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* input pair at 2 uA each, gm/ID 17 in weak inversion. It dominates the CVCC offset, so its area
+* (192 um2, 0.6 mV pair sigma) is set by matching. L = 1 keeps |Vth| low, and the width keeps
+* |Vgs| near 0.85 V at the 0.4 V common mode. Bulk to the tail to drop the body effect.
+XM1 n1 INP tail tail sky130_fd_pr__pfet_01v8 W=192 L=1 nf=1 ad=55.68 as=55.68 pd=384.58 ps=384.58
+XM2 n2 INN tail tail sky130_fd_pr__pfet_01v8 W=192 L=1 nf=1 ad=55.68 as=55.68 pd=384.58 ps=384.58
 
-* mirror load, 2 uA at gm/ID 12.5, L = 4 for matching
-XM3 n2 n2 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM4 n1 n2 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* mirror load, 2 uA at gm/ID 12.5. W/L as XM5's at an eighth of its current, and 48 um2 for a
+* 0.5 mV input-referred share.
+XM3 n2 n2 VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM4 n1 n2 VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * output stage
 * sinks Ids plus the 6 uA pull-up (15 uA at tt, gm/ID 13), with room to spare at Ids + 17%
@@ -33,6 +34,6 @@ XMP3 OUT pref VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10
 * Miller compensation
 * Rz about 8 k, above 1/gm5, so the zero lands in the left half plane
 XRZ n1 nz VSS sky130_fd_pr__res_high_po w=1.41 l=32
-* 1.6 pF
-XCC nz OUT sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+* 2.4 pF, for the input pair's capacitance on the output
+XCC nz OUT sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 .ends cvcc_src_amp

@@ -25,7 +25,7 @@ def main():
         if os.waitstatus_to_exitcode(status) != 0 or "no value" in output:
             failed = True
             print(f"bench_times: {name} failed:\n{output}", file=sys.stderr)
-        runs = {"tc": "6 transients", "startup": "2 transients"}.get(name, "1")
+        runs = {"tc": "6 transients, 1 DC sweep", "startup": "2 transients"}.get(name, "1")
         print(f"| {name} | {usage.ru_utime + usage.ru_stime:.1f} | {runs} |", flush=True)
     return 1 if failed else 0
 

@@ -102,7 +102,7 @@ slow-ramp bench's en step with VDD held at 1.58 V finds the same code as the ram
 the project's 1 mV row; the datasheet asks for en after VDD is in range.
 
 ## Mismatch draws follow the order of the devices
-When the CVCC benches' shared load (benches/cvcc_load.spice) was first included ahead of the CVCC
+When the CVCC benches' shared load (benches/cvcc_load.spice, since replaced by benches/chain_blocks.spice) was first included ahead of the CVCC
 instances, the 20 fixed seeds of cvcc_dc gave another spread of CVCC offset (-4.04 to +5.30 mV
 against -4.52 to +4.00 mV), because the summer input resistor then drew its mismatch first. The
 include sits where those lines were, and `signoff sim signoff/lugtec.toml cvcc_dc --corner tt`
