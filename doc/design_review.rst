@@ -4,6 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the
 plan and hunted for faults they could show by hand calculation. A second reading of the plan raised
 two more cases (S1 and S2), and the change made for them was itself reviewed the same way (S3 to S10).
+A reading of the first whole chain raised R10 to R13, and the plan for the drawn core raised P1, P2
+and P5.
 Each case below is kept with its fix and the bench or run that covers it. "Open" means the case is
 still listed in ``signoff/pending``.
 
@@ -149,3 +151,66 @@ still listed in ``signoff/pending``.
      - The monitor assumes VREF is valid; a reference in dropout brings the early BIAS_OK back.
      - Datasheet condition: VREF must be valid before VDD reaches 1.3 V.
      - None in simulation; the benches hold VREF at 1.2 V from the start.
+   * - R10
+     - medium
+     - Block benches stood ideal sources in for IP blocks: 2 uA bias currents where bias_gen gives
+       1.62 to 2.60 uA over the corners, an ideal 0.75 V summing node on REFE, ideal V_G and V_T
+       into the summer. Each block row was judged at a bias and load that the chain never gives it.
+     - cvcc_dc, cvcc_loop, summer_loop, comparator and pnp_dc now share the real bias_gen, ladder,
+       ISFET, pnp_core and trim DAC (``benches/chain_blocks.spice``) and wire the amplifiers,
+       summer and comparator themselves, so each loop still opens at its own point. bias_start
+       runs two copies of the whole core. Margins before and after, at unchanged sizes: pm_src
+       80.6 to 78.9 deg, pm_gate 68.7 to 68.7 deg, pm_summer 64.1 to 57.9 deg (all at ff_hot),
+       vds 0.49889 to 0.49802 V, comparator offset 0.11 to 0.11 mV. The 0.9 mV fall in Vds came
+       from Rtc loading the VTC tap, mended under R11. Each bench stops with no figure if a bias
+       output of bias_gen is under 1 uA.
+     - The benches named, every corner.
+   * - R11
+     - medium
+     - The CVCC offset spread over 20 seeds left the held Vds outside 0.5 V +-5 mV on some silicon
+       while the corner row was met. With the real neighbours it read -11.5 to +4.9 mV (sigma
+       3.6 mV), split between the source amplifier (2.5 mV), the gate amplifier (2.0 mV) and the
+       ladder (0.5 mV, with a -1.9 mV systematic part).
+     - Source pair 32/0.5 to 192/1 and its mirror to 6/8, gate pair 5/4 to 16/8 and its mirror to
+       6/6, Miller capacitors 1.6 to 2.4 pF and 9.8 to 12 pF. RC in the ladder feeds the VTC tap
+       the current that Rtc draws, and the ladder units have four times the area. The spread is
+       -4.51 to +0.71 mV (sigma 1.46 mV, nominal -1.14 mV, of which about 0.95 mV is the VREF
+       source drop). The goal of +-2.5 mV is not met: it needs a sigma near 0.6 mV, and the
+       attempts in the design notes lost phase margin faster than they gained matching. pm_src
+       now reads 71 to 74 deg (78.9 to 84.0 before), pm_gate 66 to 68 deg (68.7 to 72.2).
+     - Project row ``vds_mismatch`` (cvcc_dc, 20 seeds at tt, 0.495 to 0.505 V); the +-2.5 mV
+       goal is listed in ``signoff/pending``.
+   * - R12
+     - low
+     - tc calibrated again at each temperature, so it did not show the drift of a sensor that stays
+       powered with its power-up code.
+     - tc also prints ``tc_fixed_code_mv_per_c``: the code found at 26 C held through the same six
+       temperatures, as operating points of the chain in run mode.
+     - tc (printed, no row); ``make tc-mismatch`` on 5 seeds.
+   * - R13
+     - low
+     - BIAS_OK stayed high, and the start-up disarmed, when the reference current collapsed with EN
+       high, because the detector's pull-down was switched out once it fired.
+     - The pull-down stays in; a half-unit pull-up joins once fired for hysteresis.
+     - bias_start pulls VN low for 5 us with EN high (project row ``bias_ok_collapse``, BIAS_OK
+       under 0.1 V within 2 us) and times the restart as a third ``settle_us``.
+   * - P1
+     - high
+     - In a configuration of kind analog a bench holding any cell without a layout fails, so the
+       drawn cells' rows could not use bias_gen, the ladder or the schematic trim DAC.
+     - Each drawn cell's bench holds that cell alone, fed through kit devices and source
+       resistances set to what the neighbours give at each corner (corner parameters). The
+       real-neighbour benches stay in the chain's configuration.
+     - ``signoff/pnp_core.toml`` (pnp_core_vt), ``signoff/summer.toml`` (summer_alone).
+   * - P2
+     - high
+     - LVS compares a merged series string by its total length, so a summer drawn with equal units
+       would fail on Rt (+3.5%) and Rtrim (+10%).
+     - Each string is drawn with the schematic's own unit lengths.
+     - lvs of ``signoff/summer.toml``.
+   * - P5
+     - medium
+     - pnp_dc loaded VT with an ideal resistor into an ideal 0.75 V source.
+     - pnp_dc's VT goes into the real summer in run mode, VCM from the ladder; an unloaded copy on
+       its own bias_gen still gives R1||R2.
+     - pnp_dc, every corner.

@@ -138,3 +138,31 @@ tieb and shorted it, so that array reaches only the right-hand VSS columns. The 
 the MIM capacitors sat 0.55 um from the bottom plate against 1.2 um (capm.2b) and 1.34 um
 (capm.11), and are now 1.8 um away. With one tap a row, Magic's latch-up rules (diffusion within
 15 um of a tap) failed, so taps sit at the row ends and at the centre of each ABBA group.
+
+## Slow operating points with the comparator on VOUT
+With the comparator in the CVCC and summer benches, every DC point failed Newton and fell back to
+gmin stepping, about 3000 iterations a point, because of the comparator's SR latch. Source
+stepping alone (`option gminsteps=0`) reaches the same solution in a quarter of that, and
+cvcc_dc's wide pH sweep is a slow transient ramp instead of a DC sweep.
+
+## CVCC offset spread with the real neighbours
+With bias_gen, the summer and the trim DAC in place of stand-ins, the 20-seed CVCC offset read
+-11.5 to +4.9 mV (`signoff sim signoff/lugtec.toml cvcc_dc --corner tt --samples 20`). A run
+printing each part gave a sigma of 2.5 mV from the source amplifier, 2.0 mV from the gate
+amplifier and 0.5 mV from the ladder, whose -1.9 mV mean came from the VREF source drop (about
+0.95 mV) and from Rtc's 0.22 uA out of the VTC tap (0.9 mV). The earlier 20 seeds (sigma 2.3 mV)
+had drawn lucky, since the Pelgrom estimate from the kit's mismatch parameters is 2.9 mV.
+
+Four sizings were tried, each run on the same 20 seeds:
+
+| Attempt | Change | 20-seed offset (mV) | pm_src, pm_gate (deg) |
+|---|---|---|---|
+| 1 | source pair 128/1, mirror 4.5/6; gate pair 16/4, mirror 6/6 | -7.07 to +1.37, sigma 1.97 | 74.7, 63.0 at tt |
+| 2 | source pair 192/1, mirror 6/8; gate pair 10/8, mirror 8/8; RC on the VTC tap | not run | 61.7, 60.9 at ff_hot |
+| 3 | as 2 with the gate mirror at 6/6, gate pair 16/8, Miller capacitors 2.4 and 12 pF | -4.90 to +0.92, sigma 1.58 | 71.1 to 74.3, 66.0 to 68.4 |
+| 4 | as 3 with ladder units of four times the area | -4.51 to +0.71, sigma 1.46 | as 3 |
+
+In attempt 2 the gate mirror's pole (0.75 pF of gate area against 6.5 uS) moved to about 1.4 MHz,
+three times the gate loop's crossover, and took 8 degrees. A larger source Miller capacitor
+(3.2 pF) gave back no margin. Attempt 4 is kept. It meets the 0.495 to 0.505 V row on every seed,
+but a spread inside +-2.5 mV would need a sigma near 0.6 mV with the -1.1 mV that stays.
