@@ -10,7 +10,7 @@ GMID       := $(BUILD)/gmid/nfet_01v8.csv
 LAYOUTS    := $(BUILD)/layout/pnp_core.gds $(BUILD)/layout/summer.gds
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all models sar gmid layout test signoff chain slow-ramp tc-mismatch crossings cpu-times clean
+.PHONY: all models sar gmid layout layout-pictures test signoff chain slow-ramp tc-mismatch crossings cpu-times clean
 
 all: models sar gmid layout
 
@@ -48,7 +48,14 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	signoff run signoff/lugtec.toml
+	for config in signoff/lugtec.toml signoff/pnp_core.toml signoff/summer.toml; do \
+		signoff run $$config || exit 1; done
+
+# layout pictures for the docs, with KLayout's Python module
+PYTHON_EXE ?= python3
+layout-pictures: layout
+	for cell in pnp_core summer; do \
+		$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 # whole chain at typical: output against pH and temperature
 chain: all

@@ -13,32 +13,32 @@ XMPD2 pg pg vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58
 XMPO1 ib pg vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPO2 ib pg vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* VCM and VTC: a 24-unit ladder from VREF, taps at 15 and 22 units
+* VCM and VTC: a 24-unit ladder from VREF of the ladder's own unit, taps at 15 and 22 units
 VREFS vref 0 1.2
-XRL1 l1 0 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRL2 l2 l1 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRL3 l3 l2 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRL4 l4 l3 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRL5 l5 l4 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRL6 l6 l5 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRL7 l7 l6 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRL8 l8 l7 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRL9 l9 l8 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRL10 l10 l9 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRL11 l11 l10 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRL12 l12 l11 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRL13 l13 l12 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRL14 l14 l13 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRL15 vcm l14 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRL16 l16 vcm 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRL17 l17 l16 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRL18 l18 l17 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRL19 l19 l18 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRL20 l20 l19 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRL21 l21 l20 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRL22 vtc l21 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRL23 l23 vtc 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRL24 vref l23 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
+XRL1 l1 0 0 sky130_fd_pr__res_high_po w=2.85 l=42.66
+XRL2 l2 l1 0 sky130_fd_pr__res_high_po w=2.85 l=42.66
+XRL3 l3 l2 0 sky130_fd_pr__res_high_po w=2.85 l=42.66
+XRL4 l4 l3 0 sky130_fd_pr__res_high_po w=2.85 l=42.66
+XRL5 l5 l4 0 sky130_fd_pr__res_high_po w=2.85 l=42.66
+XRL6 l6 l5 0 sky130_fd_pr__res_high_po w=2.85 l=42.66
+XRL7 l7 l6 0 sky130_fd_pr__res_high_po w=2.85 l=42.66
+XRL8 l8 l7 0 sky130_fd_pr__res_high_po w=2.85 l=42.66
+XRL9 l9 l8 0 sky130_fd_pr__res_high_po w=2.85 l=42.66
+XRL10 l10 l9 0 sky130_fd_pr__res_high_po w=2.85 l=42.66
+XRL11 l11 l10 0 sky130_fd_pr__res_high_po w=2.85 l=42.66
+XRL12 l12 l11 0 sky130_fd_pr__res_high_po w=2.85 l=42.66
+XRL13 l13 l12 0 sky130_fd_pr__res_high_po w=2.85 l=42.66
+XRL14 l14 l13 0 sky130_fd_pr__res_high_po w=2.85 l=42.66
+XRL15 vcm l14 0 sky130_fd_pr__res_high_po w=2.85 l=42.66
+XRL16 l16 vcm 0 sky130_fd_pr__res_high_po w=2.85 l=42.66
+XRL17 l17 l16 0 sky130_fd_pr__res_high_po w=2.85 l=42.66
+XRL18 l18 l17 0 sky130_fd_pr__res_high_po w=2.85 l=42.66
+XRL19 l19 l18 0 sky130_fd_pr__res_high_po w=2.85 l=42.66
+XRL20 l20 l19 0 sky130_fd_pr__res_high_po w=2.85 l=42.66
+XRL21 l21 l20 0 sky130_fd_pr__res_high_po w=2.85 l=42.66
+XRL22 vtc l21 0 sky130_fd_pr__res_high_po w=2.85 l=42.66
+XRL23 l23 vtc 0 sky130_fd_pr__res_high_po w=2.85 l=42.66
+XRL24 vref l23 0 sky130_fd_pr__res_high_po w=2.85 l=42.66
 
 * gate amplifier output, 1.00 V behind 1 k
 VGS gsrc 0 1.0

@@ -159,11 +159,12 @@ still listed in ``signoff/pending``.
      - cvcc_dc, cvcc_loop, summer_loop, comparator and pnp_dc now share the real bias_gen, ladder,
        ISFET, pnp_core and trim DAC (``benches/chain_blocks.spice``) and wire the amplifiers,
        summer and comparator themselves, so each loop still opens at its own point. bias_start
-       runs two copies of the whole core. Margins before and after, at unchanged sizes: pm_src
-       80.6 to 78.9 deg, pm_gate 68.7 to 68.7 deg, pm_summer 64.1 to 57.9 deg (all at ff_hot),
-       vds 0.49889 to 0.49802 V, comparator offset 0.11 to 0.11 mV. The 0.9 mV fall in Vds came
-       from Rtc loading the VTC tap, mended under R11. Each bench stops with no figure if a bias
-       output of bias_gen is under 1 uA.
+       runs two copies of the whole core. Worst margins at ff_hot with stand-ins, then with the
+       real neighbours at unchanged sizes, then after R11: pm_src 80.6, 78.9, 71.3 deg; pm_gate
+       68.7, 68.7, 66.0 deg; pm_summer 64.1, 57.9, 58.5 deg (the last two on the extracted
+       summer); vds 0.49889, 0.49802, 0.49874 V. The 0.9 mV fall in Vds came from Rtc loading the
+       VTC tap, mended under R11. Each bench stops with no figure if a bias output of bias_gen is
+       under 1 uA.
      - The benches named, every corner.
    * - R11
      - medium
@@ -176,8 +177,8 @@ still listed in ``signoff/pending``.
        the current that Rtc draws, and the ladder units have four times the area. The spread is
        -4.51 to +0.71 mV (sigma 1.46 mV, nominal -1.14 mV, of which about 0.95 mV is the VREF
        source drop). The goal of +-2.5 mV is not met: it needs a sigma near 0.6 mV, and the
-       attempts in the design notes lost phase margin faster than they gained matching. pm_src
-       now reads 71 to 74 deg (78.9 to 84.0 before), pm_gate 66 to 68 deg (68.7 to 72.2).
+       sizings tried (design notes) did not reach it at the loops' phase margin. pm_src now reads
+       71.3 to 74.4 deg (78.9 to 84.0 before), pm_gate 66.0 to 68.2 deg (68.7 to 72.2).
      - Project row ``vds_mismatch`` (cvcc_dc, 20 seeds at tt, 0.495 to 0.505 V); the +-2.5 mV
        goal is listed in ``signoff/pending``.
    * - R12

@@ -35,78 +35,121 @@ reads +52 mV/pH.
 
 ## Results
 
-All figures come from the schematic (transistor-level netlists with junction areas and 20 fF of
-estimated wiring a net), from the `signoff run signoff/lugtec.toml` that `.ci/run` made in a clean
-clone of commit 4bd24c5, over the three corners (tt 1.8 V 27 C; ss_cold ss 1.62 V 0 C, resistors and
-capacitors high; ff_hot ff 1.98 V 65 C, low). Mismatch rows take 20 fixed seeds at tt. Nothing here
-is extracted from a layout yet.
+The figures below come from the `signoff run` of each configuration that `.ci/run` made in a clean
+clone of commit a9e62f8, over the three corners (tt 1.8 V 27 C; ss_cold ss 1.62 V 0 C, resistors and
+capacitors high; ff_hot ff 1.98 V 65 C, low). pnp_core and the summer are simulated from their
+extracted layouts (capacitance only) in every bench of the chain. The other blocks are
+transistor-level schematics with junction areas and 20 fF of estimated wiring on each net between
+blocks. Mismatch rows take 20 fixed seeds at tt.
 
 | Row | Limit | Worst (where) | Range over corners |
 |---|---|---|---|
-| Sensitivity, pH 4 to 10 at 25 C (sens) | 51.48 to 52.52 mV/pH | 51.943 (ss_cold) | 51.943 to 51.991 |
-| Residual TC at pH 7, 0 to 65 C, typical (tc) | 0.2 mV/C | 0.0201 (tt) | |
-| Residual TC at pH 7, every corner (tc) | 0.35 mV/C | 0.0379 (ff_hot) | 0.0201 to 0.0379 |
-| Offset after calibration, 20 seeds (offset) | +-3 mV | 1.320 (seed 3) | -0.560 to 1.320 |
-| Offset before calibration, 20 seeds (offset, printed) | | -3.61 (seed 1) | -3.61 to 4.65 |
-| CVCC offset, 20 seeds (cvcc_dc, printed) | | | -4.52 to 4.00 mV |
-| Comparator offset sigma, 20 seeds (comparator) | 1.0 mV | 0.338 | |
-| Enable to done, VOUT within 1 mV (startup) | 40 us | 32.5 (ss_cold, supply ramp) | 24.3 to 32.5 |
-| CVCC source loop phase margin, pH 4, 7, 10 (cvcc_loop) | 55 deg | 80.6 (ff_hot) | 80.6 to 82.6 |
-| CVCC gate loop phase margin, pH 4, 7, 10 (cvcc_loop) | 55 deg | 68.7 (ff_hot) | 68.7 to 73.1 |
-| ISFET Vds, pH 4 to 10 (cvcc_dc) | 0.495 to 0.505 V | 0.49889 (ff_hot) | 0.49889 to 0.49925 |
-| Summer phase margin, codes 0, 32, 63, run and tie (summer_loop) | 55 deg | 64.1 (ff_hot) | 64.1 to 78.4 |
-| Bias start-up to 1% (bias_start) | 10 us | 8.37 (ss_cold, supply ramp) | 1.04 to 8.37 |
+| Sensitivity, pH 4 to 10 at 25 C (sens) | 51.48 to 52.52 mV/pH | 51.942 (ss_cold) | 51.942 to 51.991 |
+| Residual TC at pH 7, 0 to 65 C, typical (tc) | 0.2 mV/C | 0.0193 (tt) | |
+| Residual TC at pH 7, every corner (tc) | 0.35 mV/C | 0.0361 (ff_hot) | 0.0193 to 0.0361 |
+| Residual TC after extraction, stretch (tc) | 0.2 mV/C | 0.0361 (ff_hot) | 0.0193 to 0.0361 |
+| Residual TC with the 26 C code held (tc, printed) | | 0.0377 (ff_hot) | 0.0193 to 0.0377 |
+| Offset after calibration, 20 seeds (offset) | +-3 mV | 1.142 (seed 8) | -0.460 to 1.142 |
+| Offset before calibration, 20 seeds (offset, printed) | | 8.91 | -4.28 to 8.91 |
+| CVCC offset, 20 seeds (cvcc_dc, printed) | | -4.51 | -4.51 to 0.71 mV |
+| Comparator offset sigma, 20 seeds (comparator) | 1.0 mV | 0.436 | |
+| Enable to done, VOUT within 1 mV (startup) | 40 us | 32.4 (ss_cold, supply ramp) | 24.2 to 32.4 |
+| CVCC source loop phase margin, pH 4, 7, 10 (cvcc_loop) | 55 deg | 71.3 (ff_hot) | 71.3 to 74.4 |
+| CVCC gate loop phase margin, pH 4, 7, 10 (cvcc_loop) | 55 deg | 66.0 (ff_hot) | 66.0 to 68.2 |
+| ISFET Vds, pH 4 to 10 (cvcc_dc) | 0.495 to 0.505 V | 0.49874 (ff_hot) | 0.49874 to 0.49892 |
+| Summer phase margin, codes 0, 32, 63, run and tie (summer_loop) | 55 deg | 58.5 (ff_hot, tie) | 58.5 to 74.4 |
+| Bias start-up to 1% (bias_start) | 10 us | 8.41 (ss_cold, supply ramp) | 0.77 to 8.41 |
 | Whole chain slope at 25 C, typical (function) | 51.48 to 52.52 mV/pH | 51.987 (tt) | |
-| Whole chain slope at 25 C, every corner (function) | 51.48 to 52.52 mV/pH | 51.945 (ss_cold) | 51.945 to 51.992 |
-| Supply current after calibration, tt (idd) | 250 uA (stretch 125) | 73.3 | |
-| BIAS_OK supply threshold, slow ramp (bias_start, own row) | 1.50 to 1.58 V | 1.549 (ss_cold) | 1.548 to 1.549 |
+| Whole chain slope at 25 C, every corner (function) | 51.48 to 52.52 mV/pH | 51.944 (ss_cold) | 51.944 to 51.992 |
+| Supply current after calibration, tt (idd) | 250 uA (stretch 125) | 73.5 | |
+| ISFET Vds on 20 seeds (cvcc_dc, own row) | 0.495 to 0.505 V | 0.49547 (seed 10) | 0.49547 to 0.50073 |
+| BIAS_OK supply threshold, slow ramp (bias_monitor, own row) | 1.50 to 1.58 V | 1.549 (ss_cold) | 1.548 to 1.549 |
+| BIAS_OK in a forced collapse of the bias (bias_start, own row) | 0.1 V | 0.0031 (ss_cold) | 0.0012 to 0.0031 |
 | Chain model against transistors (model) | 2 mV | not built yet | |
 | SAR bench, reset test and flow | 0 failures, 0 unknowns, 0 violations, slack >= 0 | not built yet | |
 
-With en tied high through a slow supply ramp (1.8 mV/us from 1.40 V, `make slow-ramp` on the
-circuits of commit 4bd24c5, kept out of CI for its CPU time), calibration ends at VDD 1.58 V at
-every corner, and VOUT after the supply settles differs from the result of an en step by +0.730,
--0.014 and +0.729 mV at tt, ss_cold and ff_hot (project row slow_ramp_vout, at most 1 mV either
-way). At tt and ff_hot the ramp keeps code 30 where an en step at the final supply finds 31; the
-same bench's en step with VDD held at 1.58 V finds 30 at every corner, so the search at the ramp's
-done point is sound and the difference is the chain's null moving with the supply across one code
-boundary (one trim step is about 0.73 mV at VOUT). The datasheet condition stands all the same: en
-should rise after VDD is in range, and VREF must be valid before VDD reaches 1.3 V.
+The CVCC offset spread is -4.51 to +0.71 mV over the 20 seeds, with a nominal -1.14 mV of which
+about 0.95 mV is the drop of the 22.7 uA VREF current in the bench's 100 ohm source. A spread
+inside +-2.5 mV was the aim and is not met; it stays in `signoff/pending` with the sizings tried
+(doc/design_notes.md). The block benches take their bias from bias_gen and are loaded by their
+real neighbours, so these figures include the chain's own loading of the reference ladder. The
+`ie_rule` row of pnp_dc (emitter current over the divider and summer load current, at least 5)
+was added after that CI run and reads 7.59 to 9.27 over the corners (`signoff sim
+signoff/lugtec.toml pnp_dc --corner tt,ss_cold,ff_hot`).
 
-VREF draws 22.8 uA at tt besides the supply current (idd bench, same run). The trim codes found over
-0 to 65 C were 31 at tt and ff_hot and 30 at ss_cold. The ISFET model's temperature term is tc_vth =
-1.0509 mV/K, set once so that the transistor CVCC's V_G moves +1.420 mV/C at pH 7 at tt (`signoff
-sim signoff/lugtec.toml cvcc_dc --corner tt --samples 0`, Ids 9.99 uA).
+### Drawn cells
+
+Both cells are laid out by short Magic scripts on the kit's device generators (`make layout`),
+pass the kit's KLayout deck and Magic's rules with no error, match their schematics in netgen, and
+are simulated from their extraction in their own configurations (same CI run).
+
+| Cell | Area | Row on the extracted cell alone | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| pnp_core | 11,600 um2 | V_T slope, -1.418 +- 0.10 mV/C (pnp_core_vt) | -1.4126 | -1.4124 | -1.4120 |
+| summer | 23,442 um2 | loop phase margin, codes 0, 32, 63, run and tie, 55 deg (summer_alone) | 65.1 to 68.3 | 69.2 to 72.1 | 60.2 to 63.8 |
+
+pnp_core holds the four pnp in the middle of a 4 x 4 array whose outer ring is shorted dummies,
+and the 62 divider units in one row with R1's 12 units spread through R2's 50 and a dummy at each
+end (doc/pnp_core_layout.png). The summer has its input pair and loads in ABBA rows with dummies,
+the five changeover and Rf switches side by side, Rf, Ri, Rt, Ri' and Rt' interdigitated in one
+array of 40 units and Rtrim and Rtc in a second of 18 (doc/summer_layout.png). Each string keeps
+the schematic's unit lengths. The summing node carries 27.6 fF of extracted wiring, which costs
+about 3 degrees of phase margin against the schematic. The trim DAC and the other blocks stay
+schematic. The layout fault (one divider unit wired into R1 instead of R2) is caught by LVS.
+
+### Records outside CI
+
+These runs take minutes of CPU each, so they are make targets whose results are recorded here.
+
+- `make tc-mismatch` (5 fixed seeds at tt, commit 80bcd86): residual TC 0.0116 to 0.0243 mV/C
+  calibrated at each temperature, and 0.0182 to 0.0222 mV/C with the 26 C code held.
+- `make crossings` (commit 80bcd86): each block's shortest bench, startup and tc at the four
+  crossings of the ranges meet every row (doc/crossings.md). The worst residual TC there is
+  0.058 mV/C, with slow devices against low resistors at 1.62 V and 0 C.
+- `make slow-ramp` (en tied high through a 1.8 mV/us supply ramp, commit 80bcd86): calibration ends at
+  VDD 1.58 V at every corner, and VOUT after the supply settles differs from the result of an en
+  step by +0.730, -0.014 and +0.729 mV at tt, ss_cold and ff_hot (project row slow_ramp_vout, at
+  most 1 mV either way). At tt and ff_hot the ramp keeps code 30 where an en step at the final
+  supply finds 31; the same bench's en step with VDD held at 1.58 V finds 30 at every
+  corner, so the search at the ramp's done point is sound and the difference is the chain's null
+  moving with the supply. The datasheet condition stands: en should rise after VDD is in range,
+  and VREF must be valid before VDD reaches 1.3 V.
+
+VREF draws 22.7 uA at tt besides the supply current (idd bench). The trim codes found at 26 C
+were 31 at tt, 30 at ss_cold and 32 at ff_hot. The ISFET model's temperature term is tc_vth =
+1.0509 mV/K, set once so that the transistor CVCC's V_G moved +1.420 mV/C at pH 7 at tt; with the
+chain's own neighbours in place the same bench now reads +1.419 mV/C (`signoff sim
+signoff/lugtec.toml cvcc_dc --corner tt`), and the term was not set again.
 
 ### CPU time
 
-Each bench once at tt with no mismatch, one after another (`make cpu-times` on commit 4bd24c5, user
-plus system time of the sign-off command and its ngspice runs, each ngspice on one thread). A
-whole-chain transient with calibration (function) takes under 60 s. The sign-off run itself repeats
-these at three corners and 20 mismatch seeds where a row asks for them, several runs at once. In a
-clean clone on 8 cores, `.ci/run` took 4.6 min of wall time, of which the specification check took
-246 s.
+Each bench once at tt with no mismatch, one after another (`make cpu-times` on commit 80bcd86, user
+plus system time of the sign-off command and its ngspice runs, each ngspice on one thread). The
+block benches now carry their real neighbours, so they cost several times what they did with
+stand-ins. In a clean clone on 8 cores, `.ci/run` took 23.3 min of wall time (part of it beside
+another run), of which the chain's specification check took 1285 s.
 
 | Bench | CPU (s) | Simulations |
 |---|---|---|
-| cvcc_dc | 11.5 | 1 |
-| cvcc_loop | 2.8 | 1 |
-| summer_loop | 8.2 | 1 |
-| comparator | 12.6 | 1 |
-| bias_start | 28.5 | 1 |
-| pnp_dc | 2.8 | 1 |
-| sens | 8.5 | 1 |
-| offset | 19.2 | 1 |
-| function | 28.0 | 1 |
-| startup | 41.8 | 2 transients |
-| idd | 25.6 | 1 |
-| tc | 142.4 | 6 transients |
+| cvcc_dc | 43.2 | 1 |
+| cvcc_loop | 35.2 | 1 |
+| summer_loop | 110.9 | 1 |
+| comparator | 112.8 | 1 |
+| bias_start | 209.5 | 1 |
+| bias_monitor | 8.7 | 1 |
+| pnp_dc | 40.4 | 1 |
+| sens | 21.6 | 1 |
+| offset | 51.1 | 1 |
+| function | 82.6 | 1 |
+| startup | 112.6 | 2 transients |
+| idd | 61.2 | 1 |
+| tc | 550.8 | 6 transients, 1 DC sweep |
 
 
 ## Running it
 
 The kit is taken from `$PDK_ROOT` and the tools from the machine (ngspice 45 with d_cosim, OpenVAF,
-Verilator). The project also needs `signoff`, the sign-off command, which judges every row of the
+Verilator, Magic, Netgen and KLayout). The project also needs `signoff`, the sign-off command, which judges every row of the
 specification; only a run whose last line reads SIGNOFF PASS is signed off. `.ci/run` installs the
 rest, builds everything and runs all of the below.
 
@@ -119,8 +162,10 @@ The tests (measurements, and the SAR logic in ngspice against a comparator model
 
     make test
 
-`make signoff` runs the whole sign-off. Rows not met and parts not built yet are listed in
-`signoff/pending`, with their reasons.
+`make signoff` runs the whole sign-off: the chain (signoff/lugtec.toml) and the two drawn cells
+(signoff/pnp_core.toml, signoff/summer.toml). Rows not met and parts not built yet are listed in
+`signoff/pending`, with their reasons. `make layout` draws the two cells into build/layout, and
+`make layout-pictures` renders the pictures in doc/.
 
 ## Layout of the repository
 
@@ -128,10 +173,11 @@ The tests (measurements, and the SAR logic in ngspice against a comparator model
 |---|---|
 | cells | one SPICE subcircuit a block |
 | levels | readout_core and lugtec_top, the ISFET site and the SAR link, included by the benches |
+| layout | the Magic scripts of pnp_core and the summer |
 | models | the ISFET bench model (Verilog-A) |
 | rtl | sar_cal and its d_cosim wrapper |
 | benches | ngspice decks, the command benches and the measurement code |
-| scripts | the gm/ID sweep (`make gmid` writes build/gmid) |
-| signoff | the configuration, the locked limits and the pending list |
-| doc | the design review table and the design notes |
+| scripts | the gm/ID sweep (`make gmid` writes build/gmid), CPU times and the layout pictures |
+| signoff | the configurations, the locked limits and the pending list |
+| doc | the design review table, the design notes, the crossings record and the layout pictures |
 | tests | tests, their cases and the planted faults |
