@@ -36,7 +36,7 @@ reads +52 mV/pH.
 ## Results
 
 The figures below come from the `signoff run` of each configuration that `.ci/run` made in a clean
-clone of commit a9e62f8, over the three corners (tt 1.8 V 27 C; ss_cold ss 1.62 V 0 C, resistors and
+clone of commit 34aea88, over the three corners (tt 1.8 V 27 C; ss_cold ss 1.62 V 0 C, resistors and
 capacitors high; ff_hot ff 1.98 V 65 C, low). pnp_core and the summer are simulated from their
 extracted layouts (capacitance only) in every bench of the chain. The other blocks are
 transistor-level schematics with junction areas and 20 fF of estimated wiring on each net between
@@ -65,6 +65,7 @@ blocks. Mismatch rows take 20 fixed seeds at tt.
 | ISFET Vds on 20 seeds (cvcc_dc, own row) | 0.495 to 0.505 V | 0.49547 (seed 10) | 0.49547 to 0.50073 |
 | BIAS_OK supply threshold, slow ramp (bias_monitor, own row) | 1.50 to 1.58 V | 1.549 (ss_cold) | 1.548 to 1.549 |
 | BIAS_OK in a forced collapse of the bias (bias_start, own row) | 0.1 V | 0.0031 (ss_cold) | 0.0012 to 0.0031 |
+| pnp emitter current over divider and load current (pnp_dc, own row) | at least 5 | 7.59 (ss_cold) | 7.59 to 9.27 |
 | Chain model against transistors (model) | 2 mV | not built yet | |
 | SAR bench, reset test and flow | 0 failures, 0 unknowns, 0 violations, slack >= 0 | not built yet | |
 
@@ -74,8 +75,7 @@ inside +-2.5 mV was the aim and is not met; it stays in `signoff/pending` with t
 (doc/design_notes.md). The block benches take their bias from bias_gen and are loaded by their
 real neighbours, so these figures include the chain's own loading of the reference ladder. The
 `ie_rule` row of pnp_dc (emitter current over the divider and summer load current, at least 5)
-was added after that CI run and reads 7.59 to 9.27 over the corners (`signoff sim
-signoff/lugtec.toml pnp_dc --corner tt,ss_cold,ff_hot`).
+reads 7.59 to 9.27 over the corners.
 
 ### Drawn cells
 
@@ -126,8 +126,8 @@ signoff/lugtec.toml cvcc_dc --corner tt`), and the term was not set again.
 Each bench once at tt with no mismatch, one after another (`make cpu-times` on commit 80bcd86, user
 plus system time of the sign-off command and its ngspice runs, each ngspice on one thread). The
 block benches now carry their real neighbours, so they cost several times what they did with
-stand-ins. In a clean clone on 8 cores, `.ci/run` took 23.3 min of wall time (part of it beside
-another run), of which the chain's specification check took 1285 s.
+stand-ins. In a clean clone on 8 cores, `.ci/run` took 23.5 min of wall time, of which the chain's
+specification check took 1285 s.
 
 | Bench | CPU (s) | Simulations |
 |---|---|---|
