@@ -74,9 +74,8 @@ still listed in ``signoff/pending``.
      - The pnp levels were off (4 cells at 12 uA give Veb 0.70 V, -1.72 mV/C), and IE must be five
        times the divider and summer load current.
      - Levels corrected, Rf 0.3 to 0.5 Mohm and IE sized by the rule.
-     - ``signoff sim signoff/lugtec.toml pnp_dc`` prints IE against the divider and load
-       currents (IE is 6.9 to 8.5 times their sum over the corners); ``idd``. No row reads
-       pnp_dc, so the sign-off run leaves it out.
+     - pnp_dc prints IE against the divider and load currents, with the real summer on VT
+       (project row ``ie_rule``, at least 5: 7.59 to 9.27 over the corners); ``idd``.
    * - R9
      - low
      - No CPU budget: a whole-chain transient could take 80 s, and tc runs six.
@@ -98,7 +97,7 @@ still listed in ``signoff/pending``.
        wrong code is kept.
      - BIAS_OK also needs VDD above a threshold between 1.50 and 1.58 V, set by a divider of VDD
        compared with VREF.
-     - ``bias_start`` prints the VDD at which BIAS_OK rises (project row ``bias_ok_vdd``: 1.548 to
+     - ``bias_monitor`` prints the VDD at which BIAS_OK rises (project row ``bias_ok_vdd``: 1.548 to
        1.549 V); ``make slow-ramp`` runs the whole chain through a 1.8 mV/us ramp with en tied
        high (done at VDD 1.58 V at every corner; project row ``slow_ramp_vout``, VOUT within 1 mV of
        an en step: +0.73 mV at tt and ff_hot, where the code found at 1.58 V is one step from the
@@ -108,7 +107,7 @@ still listed in ``signoff/pending``.
      - A BIAS_OK pull-up made of leakage spans four decades over the corners, so BIAS_OK could read
        high with no bias current.
      - The detector node is pulled down by a device with a defined current, never leakage.
-     - ``bias_start`` prints the highest BIAS_OK seen below 1.45 V.
+     - ``bias_start`` and ``bias_monitor`` print the highest BIAS_OK seen below 1.45 V.
    * - S4
      - medium
      - On a slow ramp the search runs at VDD 1.55 to 1.60 V and the part then works at up to 1.98 V,
@@ -145,7 +144,7 @@ still listed in ``signoff/pending``.
      - low
      - The supply threshold window is only printed.
      - The window 1.50 to 1.58 V is a row of the project's own configuration.
-     - ``bias_start``, row ``bias_ok_vdd``.
+     - ``bias_monitor``, row ``bias_ok_vdd``.
    * - S10
      - low
      - The monitor assumes VREF is valid; a reference in dropout brings the early BIAS_OK back.
