@@ -72,7 +72,7 @@ blocks. Mismatch rows take 20 fixed seeds at tt.
 The CVCC offset spread is -4.51 to +0.71 mV over the 20 seeds, with a nominal -1.14 mV of which
 about 0.95 mV is the drop of the 22.7 uA VREF current in the bench's 100 ohm source. A spread
 inside +-2.5 mV was the aim and is not met; it stays in `signoff/pending` with the sizings tried
-(doc/design_notes.md). The block benches take their bias from bias_gen and are loaded by their
+(Design notes, "CVCC offset spread with the real neighbours"). The block benches take their bias from bias_gen and are loaded by their
 real neighbours, so these figures include the chain's own loading of the reference ladder. The
 `ie_rule` row of pnp_dc (emitter current over the divider and summer load current, at least 5)
 reads 7.59 to 9.27 over the corners.
@@ -104,7 +104,7 @@ These runs take minutes of CPU each, so they are make targets whose results are 
 - `make tc-mismatch` (5 fixed seeds at tt, commit 80bcd86): residual TC 0.0116 to 0.0243 mV/C
   calibrated at each temperature, and 0.0182 to 0.0222 mV/C with the 26 C code held.
 - `make crossings` (commit 80bcd86): each block's shortest bench, startup and tc at the four
-  crossings of the ranges meet every row (doc/crossings.md). The worst residual TC there is
+  crossings of the ranges meet every row (Crossings of the operating ranges, in doc). The worst residual TC there is
   0.058 mV/C, with slow devices against low resistors at 1.62 V and 0 C.
 - `make slow-ramp` (en tied high through a 1.8 mV/us supply ramp, commit 80bcd86): calibration ends at
   VDD 1.58 V at every corner, and VOUT after the supply settles differs from the result of an en
