@@ -30,7 +30,7 @@ XRL24 VREF t23 VSS sky130_fd_pr__res_high_po w=2.85 l=42.66
 * Rtc in the summer draws (VTC - VCM)/Rtc, about 0.22 uA, from the VTC tap, which would pull
 * VDREF - VSREF, and so Vds, down by 0.9 mV. RC feeds the same current into that tap from VREF:
 * (VREF - VTC)/RC = (VTC - VCM)/Rtc for RC = 2/7 Rtc = 457 k, made of Rtc's own w = 0.35 poly so
-* the two track over corners and temperature.
+* the two track over corners and temperature. Keep RC in step with Rtc in the summer.
 XRC1 VREF rc1 VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 k, as Rtc's unit
 XRC2 rc1 rc2 VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 k, as Rtc's unit
 XRC3 rc2 VTC VSS sky130_fd_pr__res_high_po w=0.35 l=56.4 $ 57 k
