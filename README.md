@@ -36,7 +36,7 @@ reads +52 mV/pH.
 ## Results
 
 The figures below come from the `signoff run` of each configuration that `.ci/run` made in a clean
-clone of commit 34aea88, over the three corners (tt 1.8 V 27 C; ss_cold ss 1.62 V 0 C, resistors and
+clone of commit 3e4a20a (whose worst figures are those of the run of 34aea88), over the three corners (tt 1.8 V 27 C; ss_cold ss 1.62 V 0 C, resistors and
 capacitors high; ff_hot ff 1.98 V 65 C, low). pnp_core and the summer are simulated from their
 extracted layouts (capacitance only) in every bench of the chain. The other blocks are
 transistor-level schematics with junction areas and 20 fF of estimated wiring on each net between
@@ -126,8 +126,9 @@ signoff/lugtec.toml cvcc_dc --corner tt`), and the term was not set again.
 Each bench once at tt with no mismatch, one after another (`make cpu-times` on commit 80bcd86, user
 plus system time of the sign-off command and its ngspice runs, each ngspice on one thread). The
 block benches now carry their real neighbours, so they cost several times what they did with
-stand-ins. In a clean clone on 8 cores, `.ci/run` took 23.5 min of wall time, of which the chain's
-specification check took 1285 s.
+stand-ins. In a clean clone of 3e4a20a on 8 cores with nothing else running, `.ci/run` took 8.0 min
+of wall time, of which the chain's specification check took 426 s (the run of 34aea88 took 23.5 min
+while other simulations shared the cores).
 
 | Bench | CPU (s) | Simulations |
 |---|---|---|
