@@ -171,10 +171,14 @@ proc row_terms {fingers xs cy sddir taph} {
         set off [stub_offset $l]
         lappend sd [list $left [expr {$cx - $off}] $cy m1]
         lappend sd [list $right [expr {$cx + $off}] $cy m1]
-        if {$kind eq "p"} {set gpad [expr {$w/2.0 + 0.32}]} else {set gpad [expr {$w/2.0 + 0.275}]}
-        lappend gt [list $gate $cx [expr {$cy - $sddir * $gpad}] m1]
+        lappend gt [list $gate $cx [expr {$cy - $sddir * [gate_pad $kind $w]}] m1]
     }
     return [list $sd $gt]
+}
+
+# distance from a device's centre to the middle of its gate contacts, either side
+proc gate_pad {kind w} {
+    expr {$w/2.0 + ($kind eq "p" ? 0.32 : 0.275)}
 }
 
 # S/D stubs sit outward of the strips so that they clear the gate contact on their
@@ -194,8 +198,7 @@ proc row_draw {fingers xs cy taph sddir} {
 
         # the unused gate contact of a short gate is under the metal1 minimum area
         if {$l < 0.5} {
-            if {$kind eq "p"} {set gpad [expr {$w/2.0 + 0.32}]} else {set gpad [expr {$w/2.0 + 0.275}]}
-            set yp [expr {$cy + $sddir * $gpad}]
+            set yp [expr {$cy + $sddir * [gate_pad $kind $w]}]
             rect metal1 [expr {$cx - 0.145}] [expr {$yp - 0.115}] [expr {$cx + 0.145}] \
                 [expr {$yp + $sddir * 0.3}]
         }

@@ -243,3 +243,32 @@ def test_trim_code_reading_weights_each_line_by_its_bit():
     assert "32*v(xchain.xdut.d5))/1.58" in text
     assert text.endswith("meas tran trim_code find code at=43.5u")
     assert chain_run.trim_code_reading("1u").split("\n")[0].endswith("/v(vdd)")
+
+
+# the held-code deck of the tc bench
+def held_setting():
+    import types
+    return types.SimpleNamespace(header=".temp 27\n", netlist="* cells\n")
+
+
+def test_held_deck_sets_each_bit_of_the_code():
+    import tc
+    text = tc.held_deck(held_setting(), 37)  # 100101: bits 0, 2 and 5
+    for bit, level in enumerate([1, 0, 1, 0, 0, 1]):
+        assert f"Vd{bit} d{bit} 0 {{vdd*{level}}}" in text
+    assert "dc temp 0 65 13" in text
+    assert ".subckt held_code_fixture" in text
+
+
+def test_held_deck_fails_outside_the_code_range():
+    import tc
+    for code in (-1, 64):
+        with pytest.raises(measure.MeasureError):
+            tc.held_deck(held_setting(), code)
+
+
+def test_held_deck_fails_on_uneven_temperatures(monkeypatch):
+    import tc
+    monkeypatch.setattr(tc, "TEMPERATURES", [0, 13, 30])
+    with pytest.raises(measure.MeasureError):
+        tc.held_deck(held_setting(), 32)
