@@ -18,8 +18,9 @@ Xsum VDD VSS ib_sum vcm REFE vt vtrim vtc TIE VOUT summer
 Xcmp VDD VSS ib_cmp CMP_EN CLK VOUT vcm CMP comparator
 
 * Estimated wiring between blocks, 20 fF a net. The nets that end on a drawn cell (pnp_core or
-* the summer) and one other block (ib_sum, ie_pnp, vt, vtrim, vtc, VOUT) carry their extracted
-* wiring instead. Nets shared by several schematic blocks keep the estimate.
+* the summer) and one other block (ib_sum, ie_pnp, vt, vtrim, vtc, VOUT) carry only the wiring
+* extracted inside the drawn cell; their route to the other block is neither drawn nor
+* estimated. Nets shared by several schematic blocks keep the estimate.
 Cw_ib_src ib_src VSS 20f
 Cw_ib_gate ib_gate VSS 20f
 Cw_ib_cmp ib_cmp VSS 20f
