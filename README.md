@@ -40,7 +40,8 @@ clone of commit 3e4a20a (whose worst figures are those of the run of 34aea88), o
 capacitors high; ff_hot ff 1.98 V 65 C, low). pnp_core and the summer are simulated from their
 extracted layouts (capacitance only) in every bench of the chain. The other blocks are
 transistor-level schematics with junction areas and 20 fF of estimated wiring on each net between
-blocks. Mismatch rows take 20 fixed seeds at tt.
+schematic blocks; a net from a drawn cell to one other block carries only the wiring extracted
+inside the drawn cell, since its route between the blocks is not drawn. Mismatch rows take 20 fixed seeds at tt.
 
 | Row | Limit | Worst (where) | Range over corners |
 |---|---|---|---|
