@@ -5,6 +5,7 @@ SHELL  := /bin/bash
 BUILD  := build
 
 ISFET_OSDI := $(BUILD)/models/isfet.osdi
+CHAIN_OSDI := $(BUILD)/models/lugtec_chain.osdi
 SAR_SO     := $(BUILD)/sar/sar_cal_cosim.so
 GMID       := $(BUILD)/gmid/nfet_01v8.csv
 LAYOUTS    := $(BUILD)/layout/pnp_core.gds $(BUILD)/layout/summer.gds
@@ -14,7 +15,7 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 all: models sar gmid layout
 
-models: $(ISFET_OSDI)
+models: $(ISFET_OSDI) $(CHAIN_OSDI)
 
 sar: $(SAR_SO)
 
@@ -22,7 +23,7 @@ gmid: $(GMID)
 
 layout: $(LAYOUTS)
 
-$(ISFET_OSDI): models/isfet.va
+$(BUILD)/models/%.osdi: models/%.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
 
