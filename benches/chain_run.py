@@ -85,6 +85,8 @@ def run(workdir, text, timeout=1800):
     output = open(log_path).read()
     if result.returncode != 0 or re.search(r"^\s*Error", output, re.M):
         raise measure.MeasureError(f"ngspice failed in {workdir} (exit {result.returncode}, see run.log)")
+    if "d_cosim" in text:
+        measure.check_cosim_log(log_path)
     return output
 
 

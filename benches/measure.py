@@ -178,6 +178,25 @@ def mean_current(time, current, start, stop):
     return abs(window_mean(time, current, start, stop))
 
 
+# d_cosim's own words when an input edge reached the logic too late to be applied
+DROPPED_INPUT = ("simulated event is in the past", "Event queue overflow")
+
+
+def check_cosim_log(path):
+    """Fail when d_cosim dropped an input edge of the SAR logic in this run.
+
+    "XSPICE time is behind vtime" alone is allowed: the logic was stepped up to a point that
+    ngspice then cut back from, with no input pending in between (design notes)."""
+    if not os.path.exists(path):
+        raise MeasureError(f"no simulator log at {path}")
+    text = open(path).read()
+    if "xspice 'A' devices" not in text or "No. of Data Rows" not in text:
+        raise MeasureError(f"{path} is not the log of a finished run with XSPICE devices")
+    for words in DROPPED_INPUT:
+        if words in text:
+            raise MeasureError(f"{path}: d_cosim says '{words}', so a logic input was lost")
+
+
 def _table_from_args(name):
     return read_table(os.path.join(os.environ.get("SIGNOFF_DIR", "."), name))
 
@@ -221,9 +240,12 @@ def main(argv=None):
 
     for command in (slope, supply, offset):
         command.add_argument("--vdd", type=float, help="supply level (default: SIGNOFF_VDD)")
+        command.add_argument("--cosim-log", help="ngspice log of a run with the SAR logic in d_cosim")
     args = parser.parse_args(argv)
 
     try:
+        if getattr(args, "cosim_log", None):
+            check_cosim_log(os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.cosim_log))
         if args.command == "slope":
             table = _table_from_args(args.table)
             time = column(table, "time")

@@ -272,3 +272,41 @@ def test_held_deck_fails_on_uneven_temperatures(monkeypatch):
     monkeypatch.setattr(tc, "TEMPERATURES", [0, 13, 30])
     with pytest.raises(measure.MeasureError):
         tc.held_deck(held_setting(), 32)
+
+
+# d_cosim log check
+FINISHED_LOG = """Reducing trtol to 1 for xspice 'A' devices
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+%s
+No. of Data Rows : 6165
+"""
+
+
+def test_cosim_log_allows_time_behind_vtime(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text(FINISHED_LOG % ("Instance: a.xsar.asar   Message: XSPICE time is behind vtime:\n"
+                                    "XSPICE 5.08e-07\nCosim  5.09e-07"))
+    measure.check_cosim_log(str(path))
+
+
+def test_cosim_log_fails_on_a_dropped_input(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text(FINISHED_LOG % ("Instance: a.xsar.asar   Message: Warning simulated event is in "
+                                    "the past:\nXSPICE 1e-06\nEvent  9e-07\nCosim  1.1e-06"))
+    with pytest.raises(measure.MeasureError, match="lost"):
+        measure.check_cosim_log(str(path))
+
+
+def test_cosim_log_fails_when_missing_or_unfinished(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no simulator log"):
+        measure.check_cosim_log(str(tmp_path / "run.log"))
+    path = tmp_path / "run.log"
+    path.write_text("Reducing trtol to 1 for xspice 'A' devices\n")
+    with pytest.raises(measure.MeasureError, match="not the log of a finished run"):
+        measure.check_cosim_log(str(path))
+
+
+def test_slope_command_checks_the_cosim_log(tmp_path, monkeypatch):
+    (tmp_path / "run.log").write_text(FINISHED_LOG % "Error: Event queue overflow at 1e-06.")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["slope", "function.txt", "--vdd", "1.8", "--cosim-log", "run.log"]) == 1

@@ -166,3 +166,20 @@ In attempt 2 the gate mirror's pole (0.75 pF of gate area against 6.5 uS) moved 
 three times the gate loop's crossover, and took 8 degrees. A larger source Miller capacitor
 (3.2 pF) gave back no margin. Attempt 4 is kept. It meets the 0.495 to 0.505 V row on every seed,
 but a spread inside +-2.5 mV would need a sigma near 0.6 mV with the -1.1 mV that stays.
+
+## "XSPICE time is behind vtime" in the d_cosim runs
+Every chain run with the SAR in d_cosim printed this note once or twice, in the clean-clone CI run
+of 3e4a20a 35 times over 35 logs. d_cosim steps the logic only when ngspice has accepted a time
+step. When the logic changes an output inside that step, d_cosim puts a breakpoint just after the
+change and ngspice shortens the step. ngspice may then accept a point a little before the time
+that the logic has already reached, and the note gives both times. Verilator cannot step back, so
+the logic stays ahead until ngspice passes it. In those logs the lead was 0.3 to 0.5 ns, at the
+first clock edge (about 0.51 us, where the logic leaves its power-up state for the reset code 32)
+or at the edge that follows the release of the reset.
+
+An input edge that arrives inside that lead would be dropped, and d_cosim then says "simulated
+event is in the past". None of the 35 logs says so. A decision cannot move otherwise, because the
+comparator answer is registered 500 ns after the falling clock edge that made it, and the logic's
+outputs are placed at the time that the logic produced them. We now fail a run whose log holds a
+dropped input ("simulated event is in the past" or "Event queue overflow"): the command benches
+check their own logs, and function, offset and idd check theirs in their post step.
