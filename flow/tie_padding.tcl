@@ -1,0 +1,4 @@
+# conb_1 next to some cells breaks npc.2, so it gets a site of space on each side
+if {[[ord::get_db] findMaster sky130_fd_sc_hd__conb_1] != "NULL"} {
+    set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1
+}
