@@ -11,7 +11,7 @@ GMID       := $(BUILD)/gmid/nfet_01v8.csv
 LAYOUTS    := $(BUILD)/layout/pnp_core.gds $(BUILD)/layout/summer.gds
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all models sar gmid layout layout-pictures test signoff chain slow-ramp tc-mismatch crossings cpu-times clean
+.PHONY: all models sar gmid layout layout-pictures test signoff chain slow-ramp tc-mismatch crossings cpu-times calibration-record clean
 
 all: models sar gmid layout
 
@@ -84,3 +84,7 @@ crossings: all
 # CPU time of each bench at tt, one nominal run at a time
 cpu-times: all
 	set -o pipefail; $(PYTHON) scripts/bench_times.py signoff/lugtec.toml | tee $(BUILD)/cpu_times.md
+
+# residual offset over 1000 fixed-seed draws of the summer and comparator offsets; not part of CI
+calibration-record:
+	set -o pipefail; mkdir -p $(BUILD); $(PYTHON) benches/sar_calibration.py --draws 1000 | tee $(BUILD)/calibration_record.log
