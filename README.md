@@ -68,7 +68,15 @@ inside the drawn cell, since its route between the blocks is not drawn. Mismatch
 | BIAS_OK in a forced collapse of the bias (bias_start, own row) | 0.1 V | 0.0031 (ss_cold) | 0.0012 to 0.0031 |
 | pnp emitter current over divider and load current (pnp_dc, own row) | at least 5 | 7.59 (ss_cold) | 7.59 to 9.27 |
 | Chain model against transistors (model) | 2 mV | not built yet | |
-| SAR bench, reset test and flow | 0 failures, 0 unknowns, 0 violations, slack >= 0 | not built yet | |
+| SAR logic against the chain model, 141 cases (sar_bench) | 0 failures | 0 | |
+| SAR outputs unknown after reset, Icarus (sar_reset) | 0 | 0 | |
+| SAR logic on the stock sky130hd flow, routing and DRC (flow) | 0 violations | 0 | |
+| SAR setup slack, slow and fast Liberty, 5% derate (flow) | 0 ns | 797.28 (slow) | |
+| SAR hold slack, slow and fast Liberty, 5% derate (flow) | 0 ns | 0.099 (fast) | |
+
+The five SAR rows come from `signoff sim signoff/lugtec.toml sar_bench` (and `sar_reset`, `flow`)
+`--corner tt` on commit d10a8c6, outside the clean-clone run. They are logic rows, so they are
+measured once.
 
 The CVCC offset spread is -4.51 to +0.71 mV over the 20 seeds, with a nominal -1.14 mV of which
 about 0.95 mV is the drop of the 22.7 uA VREF current in the bench's 100 ohm source. A spread
@@ -98,6 +106,48 @@ the schematic's unit lengths. The summing node carries 27.6 fF of extracted wiri
 about 3 degrees of phase margin against the schematic. The trim DAC and the other blocks stay
 schematic. The layout fault (one divider unit wired into R1 instead of R2) is caught by LVS.
 
+### SAR logic
+
+sar_cal is simulated in ngspice through d_cosim and Verilator against the Verilog-A chain model at
+its default parameters. The bench drives a 1 MHz clock, en and bias_ok through adc bridges (mid-supply
+threshold, 2 ns delay) and the logic drives tie, cmp_en and the six code lines through dac bridges
+(5 ns edges). d_cosim keeps one copy of the logic per process, so each case is an ngspice run of its
+own, two at a time. The bench compiles the chain model and the logic into its own run folder from
+the tree that it runs in, so a planted fault in rtl/sar_cal.sv reaches it.
+
+| Cases | Count | Checked against |
+|---|---|---|
+| vos_sum 0.3 mV either side of each of the 63 code boundaries | 126 | the last code whose tie output is above VCM |
+| vos_sum at zero and half a code inside each end of the trim range | 3 | the same |
+| vos_sum 30, 50 and 100 mV beyond each end | 6 | code 0 below the range, 63 above it |
+| en before bias_ok, en after bias_ok, en tied high from time 0 | 3 | code and timing |
+| bias_ok dropped in the fourth trial and raised again | 1 | reset state while low, then a whole new search |
+| en dropped in the second trial, and en dropped in the settling cycles and raised again | 2 | the same |
+
+The expected code comes from the model's own operating point in tie at each of the 64 codes, at the
+case's vos_sum. The trim range is -24.00 to +23.25 mV of vos_sum, at 0.75 mV a code. Every search
+is checked on each rising clock edge after the later of en and bias_ok:
+
+| Edges after release | tie, cmp_en | done | code |
+|---|---|---|---|
+| 1 and 2 (synchroniser) | 0 | 0 | 32 |
+| 3 to 10 (settling) | 1 | 0 | 32 |
+| 11 to 22 (six trials) | 1 | 0 | trial codes |
+| 23 on | 0 | 1 | the expected code, held to the end |
+
+The bench prints `failures` and `cases` and names each failing case on a line of its own. The planted
+fault (each bit kept on the inverted comparator answer) fails 140 of the 141 cases. The reset test
+starts sar_cal in Icarus with every flop unknown, en high and bias_ok low, and counts the unknown or
+floating output bits 5 cycles into the low bias_ok and 5 cycles after it rises.
+
+The flow script (`python3 benches/flow.py`, settings in flow/) takes sar_cal through the kit's
+OpenROAD-flow-scripts for sky130hd with the slang front end, on an 80 x 80 um die, with the slow
+(ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty as its two corners, a 0.1 ns hold margin,
+timing repair after the clock tree and a 5% derate. It then times the final netlist and SPEF in
+OpenSTA with each corner's Liberty loaded alone. The flow, its KLayout DRC and both timing runs took
+79 s of wall time on two cores. Setup has almost the whole 1 us period to spare, and hold is set by
+the repair margin.
+
 ### Records outside CI
 
 These runs take minutes of CPU each, so they are make targets whose results are recorded here.
@@ -115,6 +165,14 @@ These runs take minutes of CPU each, so they are make targets whose results are 
   corner, so the search at the ramp's done point is sound and the difference is the chain's null
   moving with the supply. The datasheet condition stands: en should rise after VDD is in range,
   and VREF must be valid before VDD reaches 1.3 V.
+
+- `make calibration-record` (commit d10a8c6, 1 min 46 s of wall time on two runs at a time): the SAR
+  in d_cosim against the chain model over 1000 draws (seed 20261) of vos_sum (sigma 3 mV) and
+  vos_cmp (sigma 0.44 mV). The residual output offset after calibration, VOUT - VCM in tie at the
+  final code, has a mean of +0.355 mV, a sigma of 0.511 mV and a worst of +1.997 mV. No draw is
+  outside +-3 mV or outside the trim range. 31 draws end one code away from the DC table's answer,
+  each within 0.11 mV of the comparator's threshold (Design notes, "SAR decisions close to a code
+  boundary").
 
 VREF draws 22.7 uA at tt besides the supply current (idd bench). The trim codes found at 26 C
 were 31 at tt, 30 at ss_cold and 32 at ff_hot. The ISFET model's temperature term is tc_vth =
@@ -151,7 +209,8 @@ while other simulations shared the cores).
 ## Running it
 
 The kit is taken from `$PDK_ROOT` and the tools from the machine (ngspice 45 with d_cosim, OpenVAF,
-Verilator, Magic, Netgen and KLayout). The project also needs `signoff`, the sign-off command, which judges every row of the
+Verilator, Magic, Netgen and KLayout, and for the logic Icarus Verilog and the kit's
+OpenROAD-flow-scripts in `$FLOW_HOME`). The project also needs `signoff`, the sign-off command, which judges every row of the
 specification; only a run whose last line reads SIGNOFF PASS is signed off. `.ci/run` installs the
 rest, builds everything and runs all of the below.
 
@@ -178,6 +237,7 @@ The tests (measurements, and the SAR logic in ngspice against a comparator model
 | layout | the Magic scripts of pnp_core and the summer |
 | models | the ISFET bench model (Verilog-A) |
 | rtl | sar_cal and its d_cosim wrapper |
+| flow | the stock flow's settings for sar_cal: config.mk, the SDC, its hooks and the OpenSTA script |
 | benches | ngspice decks, the command benches and the measurement code |
 | scripts | the gm/ID sweep (`make gmid` writes build/gmid), CPU times and the layout pictures |
 | signoff | the configurations, the locked limits and the pending list |
