@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""SAR calibration logic in d_cosim against the chain model: trim codes over the summer offset and
-the en and bias_ok sequences."""
+"""SAR calibration logic in d_cosim against the chain model, self-checking."""
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor

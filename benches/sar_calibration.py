@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Residual output offset after calibration over fixed-seed draws of the summer and comparator
-offsets, the SAR logic in d_cosim against the chain model."""
+"""Residual output offset after calibration over fixed-seed offset draws."""
 import argparse
 import math
 import os

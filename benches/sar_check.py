@@ -1,5 +1,4 @@
-"""Checks of the SAR logic's runs: the expected code from the chain's DC levels and the
-planned sequence of tie, cmp_en, done and code."""
+"""Expected trim codes and the planned output sequence of the SAR logic's runs."""
 import re
 
 from measure import MeasureError
