@@ -37,7 +37,9 @@ def single(name, vos_sum, en_at, bias_at):
 def sweep_cases(levels):
     """Every code boundary from either side, the trim range's ends and offsets beyond them."""
     lsb = (levels[0] - levels[63]) / 63
+    # a stale comparator read turns the +1 mV case's code 33 into 48
     offsets = {"vos_zero": 0.0,
+               "vos_plus_1mV": 1e-3,
                "range_low_end": -levels[0] - 0.5 * lsb,
                "range_high_end": -levels[63] + 0.5 * lsb}
     for offset in BEYOND:

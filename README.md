@@ -68,7 +68,7 @@ inside the drawn cell, since its route between the blocks is not drawn. Mismatch
 | BIAS_OK in a forced collapse of the bias (bias_start, own row) | 0.1 V | 0.0031 (ss_cold) | 0.0012 to 0.0031 |
 | pnp emitter current over divider and load current (pnp_dc, own row) | at least 5 | 7.59 (ss_cold) | 7.59 to 9.27 |
 | Chain model against transistors (model) | 2 mV | not built yet | |
-| SAR logic against the chain model, 141 cases (sar_bench) | 0 failures | 0 | |
+| SAR logic against the chain model, 142 cases (sar_bench) | 0 failures | 0 | |
 | SAR outputs unknown after reset, Icarus (sar_reset) | 0 | 0 | |
 | SAR logic on the stock sky130hd flow, routing and DRC (flow) | 0 violations | 0 | |
 | SAR setup slack, slow and fast Liberty, 5% derate (flow) | 0 ns | 797.28 (slow) | |
@@ -118,7 +118,7 @@ the tree that it runs in, so a planted fault in rtl/sar_cal.sv reaches it.
 | Cases | Count | Checked against |
 |---|---|---|
 | vos_sum 0.3 mV either side of each of the 63 code boundaries | 126 | the last code whose tie output is above VCM |
-| vos_sum at zero and half a code inside each end of the trim range | 3 | the same |
+| vos_sum at zero, at +1 mV (code 33) and half a code inside each end of the trim range | 4 | the same |
 | vos_sum 30, 50 and 100 mV beyond each end | 6 | code 0 below the range, 63 above it |
 | en before bias_ok, en after bias_ok, en tied high from time 0 | 3 | code and timing |
 | bias_ok dropped in the fourth trial and raised again | 1 | reset state while low, then a whole new search |
@@ -136,7 +136,7 @@ is checked on each rising clock edge after the later of en and bias_ok:
 | 23 on | 0 | 1 | the expected code, held to the end |
 
 The bench prints `failures` and `cases` and names each failing case on a line of its own. The planted
-fault (each bit kept on the inverted comparator answer) fails 140 of the 141 cases. The reset test
+fault (each bit kept on the inverted comparator answer) fails 141 of the 142 cases. The reset test
 starts sar_cal in Icarus with every flop unknown, en high and bias_ok low, and counts the unknown or
 floating output bits 5 cycles into the low bias_ok and 5 cycles after it rises.
 
