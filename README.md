@@ -75,7 +75,7 @@ inside the drawn cell, since its route between the blocks is not drawn. Mismatch
 | SAR hold slack, slow and fast Liberty, 5% derate (flow) | 0 ns | 0.099 (fast) | |
 
 The five SAR rows come from `signoff sim signoff/lugtec.toml sar_bench` (and `sar_reset`, `flow`)
-`--corner tt` on commit d10a8c6, outside the clean-clone run. They are logic rows, so they are
+`--corner tt` on commit 3a42404, outside the clean-clone run. They are logic rows, so they are
 measured once.
 
 The CVCC offset spread is -4.51 to +0.71 mV over the 20 seeds, with a nominal -1.14 mV of which
@@ -145,7 +145,7 @@ OpenROAD-flow-scripts for sky130hd with the slang front end, on an 80 x 80 um di
 (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty as its two corners, a 0.1 ns hold margin,
 timing repair after the clock tree and a 5% derate. It then times the final netlist and SPEF in
 OpenSTA with each corner's Liberty loaded alone. The flow, its KLayout DRC and both timing runs took
-79 s of wall time on two cores. Setup has almost the whole 1 us period to spare, and hold is set by
+79 to 86 s of wall time on two cores. Setup has almost the whole 1 us period to spare, and hold is set by
 the repair margin.
 
 ### Records outside CI
