@@ -11,7 +11,7 @@ GMID       := $(BUILD)/gmid/nfet_01v8.csv
 LAYOUTS    := $(BUILD)/layout/pnp_core.gds $(BUILD)/layout/summer.gds
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all models sar gmid layout layout-pictures test signoff chain slow-ramp tc-mismatch crossings cpu-times clean
+.PHONY: all models sar gmid layout layout-pictures test signoff chain slow-ramp tc-mismatch crossings cpu-times datasheet clean
 
 all: models sar gmid layout
 
@@ -84,3 +84,11 @@ crossings: all
 # CPU time of each bench at tt, one nominal run at a time
 cpu-times: all
 	set -o pipefail; $(PYTHON) scripts/bench_times.py signoff/lugtec.toml | tee $(BUILD)/cpu_times.md
+
+# datasheet figures at the three corners, then its plots in doc (needs matplotlib); not part of CI
+DATASHEET_BENCHES := ds_chain ds_ids ds_cvcc_loop ds_summer_loop
+MODEL_DRIFT ?=
+datasheet: all
+	set -o pipefail; LUGTEC_JOBS=1 signoff sim benches/datasheet.toml $(DATASHEET_BENCHES) --corner tt,ss_cold,ff_hot \
+		--out $(BUILD)/signoff/datasheet -j 2 | tee $(BUILD)/datasheet.log
+	$(PYTHON) scripts/datasheet_plots.py $(BUILD)/signoff/datasheet doc $(if $(MODEL_DRIFT),--model-drift $(MODEL_DRIFT))
