@@ -166,3 +166,15 @@ In attempt 2 the gate mirror's pole (0.75 pF of gate area against 6.5 uS) moved 
 three times the gate loop's crossover, and took 8 degrees. A larger source Miller capacitor
 (3.2 pF) gave back no margin. Attempt 4 is kept. It meets the 0.495 to 0.505 V row on every seed,
 but a spread inside +-2.5 mV would need a sigma near 0.6 mV with the -1.1 mV that stays.
+
+## Noise analysis with a save list
+The first output-noise deck of the datasheet bench kept only v(vout) and BIAS_OK with `save`, as
+the other decks do. ngspice then stopped with "no data saved for Noise analysis; analysis not
+run", since the noise vectors are not node voltages. The noise deck now saves every vector, and
+it also keeps ngspice's default solver, because KLU breaks `.noise`.
+
+## Noise totals read from the log
+The per-device noise totals were first read from the log that `print all` wrote. ngspice's notes
+go to the same file unbuffered, and one of them landed inside a number, so the parse failed at
+tt. The deck now prints the noise2 plot into a file of its own (`print all > noise_totals.txt`),
+and the bench reads that.
