@@ -1,0 +1,224 @@
+# Lugtec datasheet
+
+Lugtec is an ISFET pH readout IP in SKY130 for a field soil and water sensor chip. It biases an
+off-chip ISFET at Vds = 0.5 V and Ids = 10 uA with a constant-voltage constant-current (CVCC) loop
+that drives the reference electrode, and adds the electrode voltage to the voltage of a vertical
+pnp sensor in an inverting summer. The two temperature coefficients cancel at pH 7, so the output
+moves 52 mV/pH at 25 C with a residual drift of about 0.02 mV/C at pH 7. At every power-up a SAR
+search nulls the summer's offset with a 6-bit trim and then asserts DONE. Away from pH 7 the output
+keeps the Nernst slope's own temperature term, which a downstream slope correction removes.
+
+```
+ VREF 1.2 V                                                            VDD, EN
+   |                                                                    |
+ ref_ladder -- VSREF 0.400 ------------------(+)cvcc_src_amp(-)--+    bias_gen: beta multiplier,
+   |  RD 30k     VCM   0.750 --+                out = S ----------+    start-up, supply monitor,
+   |             VDREF 0.900 --|--(-)cvcc_gate_amp                     BIAS_OK, IB to every block,
+   |             VTC   1.100 --|--+  (+) = D   out = REFE              IE to the pnp
+   +--- D (10 uA) -------------|--|--- ISFET (bench model): d, g = REFE, s = S, ph
+                               |  |
+ pnp_core: 4 pnp, R1/R2 -- VT -|--|-- Rt --o/ o--+                     TIE: nmos changeover
+ REFE -------------------------|--|-- Ri --o/ o--+  summing node        at the summing node
+ VCM -- Ri', Rt' --------------+--|--------o/ o--+-- Rf + switch --+
+ trim_dac (0.40 V string, nmos tree) -- VTRIM -- Rtrim ----------+ |
+ VTC ------------------------------------------- Rtc ------------+ |   summer, (+) = VCM
+                                                                 +-+--> VOUT --> comparator(+)
+ VCM ------------------------------------------------------------------------> comparator(-)
+ sar_cal (SystemVerilog): clk, en, cmp, bias_ok -> code[5:0], tie, cmp_en, done
+```
+
+## Pins
+
+The top level is lugtec_top. Levels are given for the typical corner (tt, 1.8 V, 27 C) unless a
+range is shown.
+
+| Pin | Direction | Level | Load or drive |
+|---|---|---|---|
+| VDD | supply | 1.62 to 1.98 V | 73.5 uA in run mode at tt, 59.5 to 96.2 uA over the corners |
+| VSS | ground | 0 V | |
+| VREF | input | 1.2 V | draws 22.7 uA at tt (20.3 to 25.9 uA), benched through 100 ohm |
+| EN | input | CMOS, VDD levels | high enables the bias and starts the calibration, benched from 50 ohm |
+| CLK | input | CMOS, VDD levels, 1 MHz | benched through 50 ohm with 10 ns edges |
+| D | analog, to the ISFET drain | held at VDREF, 0.900 V | feeds the ISFET's 10 uA, 2 pF of pin in the benches |
+| S | analog, to the ISFET source | held at VSREF, 0.400 V | takes the ISFET's current, 2 pF of pin in the benches |
+| REFE | analog output, to the reference electrode | 0.84 to 1.16 V over pH 4 to 10 | drives the electrode and the ISFET gate, 2 pF in the benches |
+| VOUT | analog output | 0.83 V at pH 4, 0.68 V at pH 7, 0.52 V at pH 10 (25 C) | 2 pF in parallel with 1 Mohm |
+| DONE | digital output | CMOS, VDD levels | high once the calibration has ended; low again, with a new calibration to follow, when EN or BIAS_OK falls |
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply | 1.62 to 1.98 V |
+| Temperature | 0 to 65 C |
+| VREF | 1.2 V, source resistance up to 100 ohm as benched, TC at most 28 ppm/C (below) |
+| Clock | 1 MHz, VDD levels |
+| EN | raised after VDD is in range, or tied to VDD |
+| VREF at power-up | valid before VDD reaches 1.3 V |
+
+The output follows VREF at 1.46 V/V, so the 22.7 uA VREF current in a 100 ohm source moves VOUT
+by about 3.3 mV. This shift is included in every figure below. A VREF TC of 28 ppm/C keeps the
+reference's share of the output drift at 0.05 mV/C, a quarter of the 0.2 mV/C residual TC. When
+EN is tied to VDD, the calibration ends at about VDD = 1.58 V on a 1.8 mV/us ramp, and the output
+after the supply settles differs from that of an EN step by at most 0.73 mV (`make slow-ramp`,
+in the Lugtec overview, "Records outside CI").
+
+## Using it
+
+After EN rises, bias_gen starts, BIAS_OK rises, and the SAR logic ties both summer inputs to VCM.
+It then searches the 6-bit trim code against the comparator and releases the sensor. DONE rises,
+and VOUT settles within 1 mV of its final value, 24 to 33 us after EN (cal_time, below). The code
+is kept as long as EN and the supply stay up, so a powered sensor that warms up or cools down keeps
+its power-up code. A supply dip that drops BIAS_OK starts a new calibration. The held-code drift figures below describe exactly that case.
+
+The output falls with pH by the Nernst slope of 52 mV/pH x T/298 K. At pH 7 the pnp sensor's
+-1.418 mV/C cancels the ISFET's +1.420 mV/C, and the drift left is 0.02 to 0.04 mV/C. At pH 4 and
+10 the slope's own temperature term is not cancelled, so the output moves about +0.52 mV/C at pH 4
+and -0.53 mV/C at pH 10 on transistors (held-code drift below). We expect the system to remove it
+with a slope correction that knows the temperature. The chain model's own figure of this
+uncorrected TC (model_tc_ph4, model_tc_ph10) is not yet run.
+
+For example, at pH 4 with the code held, VOUT reads 0.832 V at 25 C and 0.843 V at 45 C (tt).
+Read as pH with the 25 C slope of 52.0 mV/pH, the 45 C reading is 3.80, and with the slope
+corrected to 55.5 mV/pH for 45 C it is 4.00.
+
+## Electrical characteristics
+
+Every row of the specification and the project's own rows. Least and greatest are over the three
+corners (tt; ss_cold, ss at 1.62 V and 0 C with resistors and capacitors high; ff_hot, ff at 1.98
+V and 65 C, low) from the clean-clone CI run of commit 3e4a20a (Lugtec overview, "Results").
+Mismatch rows give the least and greatest over 20 fixed seeds at tt. Typical is tt from
+`signoff sim signoff/lugtec.toml BENCHES --corner tt --samples 0` on commit 568c3b6, with no
+mismatch, unless the overview gives the tt figure. The cells, levels and chain benches of 568c3b6
+differ from those of 3e4a20a only in comments and in a rewrite of the summer's layout script that
+computes the same gate contact positions.
+
+"Transistors" means the schematic blocks with pnp_core and the summer simulated from their
+extracted layouts (capacitance only), which is how every chain and block bench holds them.
+
+| Row | Limit | Least | Typical | Greatest | Unit | From |
+|---|---|---|---|---|---|---|
+| Sensitivity, pH 4 to 10 at 25 C (sensitivity) | 51.48 to 52.52 | 51.942 | 51.986 | 51.991 | mV/pH | transistors |
+| Residual TC at pH 7, 0 to 65 C, typical (tc_typ) | at most 0.2 | | 0.0193 | | mV/C | transistors |
+| Residual TC at pH 7, every corner (tc_corners) | at most 0.35 | 0.0193 | 0.0193 | 0.0361 | mV/C | transistors |
+| Residual TC after extraction, stretch (tc_extracted_stretch) | at most 0.2 | 0.0193 | 0.0193 | 0.0361 | mV/C | transistors |
+| Offset after calibration, 20 seeds (offset_cal) | -3 to 3 | -0.460 | 0.419 | 1.142 | mV | transistors |
+| Offset before calibration, 20 seeds (offset_precal) | printed | -4.28 | -0.338 | 8.91 | mV | transistors |
+| CVCC offset at pH 7, 20 seeds (cvcc_offset) | printed | -4.51 | -1.14 | 0.71 | mV | transistors |
+| Comparator offset sigma, 20 seeds (comparator_sigma) | at most 1.0 | | 0.436 | | mV | transistors |
+| Enable to done, VOUT within 1 mV (cal_time) | at most 40 | 24.2 | 24.3, 31.3 on a supply ramp | 32.4 | us | transistors |
+| CVCC source loop phase margin, pH 4 to 10 (pm_src) | at least 55 | 71.3 | 73.9 | 74.4 | deg | transistors |
+| CVCC gate loop phase margin, pH 4 to 10 (pm_gate) | at least 55 | 66.0 | 66.8 | 68.2 | deg | transistors |
+| ISFET Vds, pH 4 to 10 (vds) | 0.495 to 0.505 | 0.49874 | 0.49884 | 0.49892 | V | transistors |
+| Summer phase margin, codes 0, 32, 63, run and tie (pm_summer) | at least 55 | 58.5 | 64.2 | 74.4 | deg | transistors |
+| Bias start-up to 1% (bias_start) | at most 10 | 0.77 | 7.51 | 8.41 | us | transistors |
+| Whole chain slope at 25 C, typical (function_tt) | 51.48 to 52.52 | | 51.987 | | mV/pH | transistors and SAR logic |
+| Whole chain slope at 25 C, every corner (function_corners) | 51.48 to 52.52 | 51.944 | 51.987 | 51.992 | mV/pH | transistors and SAR logic |
+| Supply current after calibration (idd) | at most 250 | | 73.5 | | uA | transistors and SAR logic |
+| Supply current, stretch (idd_stretch) | at most 125 | | 73.5 | | uA | transistors and SAR logic |
+| Chain model against transistors (model_err) | at most 2 | not yet run | | | mV | model |
+| Uncorrected TC at pH 4 (model_tc_ph4) | printed | not yet run | | | mV/C | model |
+| Uncorrected TC at pH 10 (model_tc_ph10) | printed | not yet run | | | mV/C | model |
+| SAR bench failures (logic_bench) | 0 | not yet run | | | count | logic |
+| SAR reset test, unknown outputs (logic_reset) | 0 | not yet run | | | count | logic |
+| Flow routing and DRC violations (flow_violations) | 0 | not yet run | | | count | logic |
+| Flow setup slack, slow and fast, 5% derate (flow_setup_slack) | at least 0 | not yet run | | | ns | logic |
+| Flow hold slack, slow and fast, 5% derate (flow_hold_slack) | at least 0 | not yet run | | | ns | logic |
+| BIAS_OK supply threshold, slow ramp (bias_ok_vdd) | 1.50 to 1.58 | 1.548 | 1.548 | 1.549 | V | transistors |
+| ISFET Vds, 20 seeds (vds_mismatch) | 0.495 to 0.505 | 0.49547 | 0.49884 | 0.50073 | V | transistors |
+| pnp emitter current over divider and load current (ie_rule) | at least 5 | 7.59 | 8.26 | 9.27 | x | transistors |
+| BIAS_OK after a forced bias collapse (bias_ok_collapse) | at most 0.1 | 0.0012 | 0.0024 | 0.0031 | V | transistors |
+
+The rows of the chain model, the SAR bench and reset test and the flow stand in signoff/pending
+until their benches are run.
+
+## Further figures
+
+These come from `make datasheet` on commit 568c3b6, which runs the datasheet benches
+(benches/datasheet.toml) at the three corners:
+
+    signoff sim benches/datasheet.toml ds_chain ds_ids ds_cvcc_loop ds_summer_loop \
+        --corner tt,ss_cold,ff_hot --out build/signoff/datasheet -j 2
+
+It took 8.9 min of wall time on two cores (14.6 min of CPU). ds_chain powers the whole chain up
+at pH 7 at the corner's temperature, reads the trim code found, and then runs the chain in run
+mode with that code held on its code lines for every other figure. The code lines follow VDD, as
+the logic's outputs do. Every figure is from transistors.
+
+| Figure | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| Enable step to DONE, pH 7 | 23.5 | 24.5 | 23.5 | us |
+| Trim code found | 31 | 30 | 31 | |
+| Supply current, run mode after calibration | 73.5 | 59.5 | 96.2 | uA |
+| VREF current, run mode after calibration | 22.7 | 20.3 | 25.9 | uA |
+| ISFET bias current, pH 4, 7, 10 | 9.980, 9.980, 9.979 | 8.917, 8.916, 8.916 | 11.42, 11.42, 11.42 | uA |
+| Output sensitivity to VREF, pH 7 (dVOUT/dVREF) | 1457 | 1463 | 1449 | mV/V |
+| VREF TC for 0.05 mV/C of output drift | 28.6 | 28.5 | 28.8 | ppm/C |
+| DC supply sensitivity, 1.62 to 1.98 V (dVOUT/dVDD) | 1.11 | 1.07 | 1.16 | mV/V |
+| DC supply rejection, 1.62 to 1.98 V | 59.1 | 59.4 | 58.7 | dB |
+| Slope pH 4 to 10 at 0 C, code held | 47.63 | 47.58 | 47.63 | mV/pH |
+| Slope pH 4 to 10 at 25 C, code held | 51.99 | 51.94 | 51.99 | mV/pH |
+| Slope pH 4 to 10 at 65 C, code held | 58.96 | 58.92 | 58.97 | mV/pH |
+| Drift at pH 4, 0 to 65 C, code held (end points) | +0.516 | +0.535 | +0.489 | mV/C |
+| Drift at pH 7, 0 to 65 C, code held (box) | 0.0195 | 0.0221 | 0.0378 | mV/C |
+| Drift at pH 10, 0 to 65 C, code held (end points) | -0.530 | -0.511 | -0.557 | mV/C |
+| Output -3 dB bandwidth from the pH input | 887 | 754 | 1047 | kHz |
+| Output noise, 0.1 to 10 Hz | 30.2 | 29.6 | 30.9 | uV rms |
+| Output noise, 0.1 to 10 Hz, in pH | 0.58 | 0.62 | 0.52 | mpH rms |
+| Output noise, 0.1 Hz to the bandwidth | 229 | 209 | 253 | uV rms |
+| Output noise, 0.1 Hz to the bandwidth, in pH | 4.4 | 4.4 | 4.3 | mpH rms |
+| CVCC source loop phase margin and crossover, pH 7 | 74.2, 1.36 | 73.9, 1.00 | 71.4, 1.99 | deg, MHz |
+| CVCC gate loop phase margin and crossover, pH 7 | 67.2, 0.42 | 67.9, 0.38 | 66.4, 0.48 | deg, MHz |
+| Summer phase margin and crossover, code 32, run | 70.6, 1.22 | 74.2, 0.98 | 66.4, 1.55 | deg, MHz |
+| Summer phase margin and crossover, code 32, TIE high | 64.9, 1.15 | 69.6, 0.92 | 59.3, 1.48 | deg, MHz |
+
+The noise is an estimate from `.noise` on the chain in run mode at pH 7, since ngspice has no
+periodic noise analysis and the chain is static once the code is held. The pH figures divide by
+the small-signal slope at the corner's temperature (52.3, 47.6 and 59.0 mV/pH). In the 0.1 to
+10 Hz band 99.4% of the noise power is the transistors' flicker noise, led by the summer's input
+pair. The res_high_po resistors make thermal noise in `.noise` (0.03% of that band's power in the
+chain), and one 50 kohm Rf unit alone reads exactly sqrt(4kTR) at 1 kHz at every corner. The ISFET
+bench model adds only its electrode's thermal noise (0.03%). A real ISFET and electrode add their
+own flicker noise, which the bench model does not carry. The noise deck keeps ngspice's default
+solver, because KLU breaks `.noise`.
+
+## Drawn cells
+
+| Cell | Area | Run |
+|---|---|---|
+| pnp_core | 11,600 um2 | `signoff run signoff/pnp_core.toml` in the clean-clone CI run of 3e4a20a |
+| summer | 23,442 um2 | `signoff run signoff/summer.toml` in the clean-clone CI run of 3e4a20a |
+
+![pnp_core layout](pnp_core_layout.png)
+
+![summer layout](summer_layout.png)
+
+The layout pictures are made by `make layout-pictures`.
+
+## Plots
+
+Every plot below is drawn by scripts/datasheet_plots.py from the tables of the `make datasheet`
+run above (commit 568c3b6). The output, drift and calibration plots are at tt, and the loop plots
+show every corner. The plot script needs matplotlib.
+
+Output against pH at 0, 25 and 65 C with the code held (tt):
+
+![Output against pH](ds_vout_ph.png)
+
+Output drift against temperature at pH 4, 7 and 10 with the code held, relative to 25 C (tt).
+Given the chain model's drift record (`make datasheet MODEL_DRIFT=build/records/model_drift.csv`),
+the script draws the model's curves beside these. That record is not yet made.
+
+![Output drift](ds_drift.png)
+
+Power-up calibration at pH 7, with EN rising at 2 us (tt):
+
+![Calibration](ds_calibration.png)
+
+Loop gain and phase of the CVCC source loop, the CVCC gate loop and the summer, at every corner:
+
+![CVCC source loop](ds_loop_cvcc_src.png)
+
+![CVCC gate loop](ds_loop_cvcc_gate.png)
+
+![Summer loop](ds_loop_summer.png)
