@@ -189,3 +189,18 @@ def test_model_record_is_read_and_checked(tmp_path):
     record.write_text("temp_c,vout_ph4_v,vout_ph7_v,vout_ph10_v\n0,0.8,0.67,x\n25,0.8,0.67,0.5\n")
     with pytest.raises(plots.PlotError, match="not a number"):
         plots.gather(RUN, model_path=str(record))
+
+
+# held code lines
+def test_held_code_puts_the_lsb_on_d0():
+    lines = ds_chain.held_bits(1).splitlines()
+    assert lines[0] == "Ed0 d0 0 vdd 0 1"
+    assert all(line.endswith(" 0") for line in lines[1:])
+    assert ds_chain.held_bits(32).splitlines()[5] == "Ed5 d5 0 vdd 0 1"
+
+
+def test_held_code_outside_six_bits_fails():
+    with pytest.raises(measure.MeasureError):
+        ds_chain.held_bits(64)
+    with pytest.raises(measure.MeasureError):
+        ds_chain.held_bits(-1)

@@ -115,6 +115,11 @@ These runs take minutes of CPU each, so they are make targets whose results are 
   corner, so the search at the ramp's done point is sound and the difference is the chain's null
   moving with the supply. The datasheet condition stands: en should rise after VDD is in range,
   and VREF must be valid before VDD reaches 1.3 V.
+- `make datasheet` (commit 568c3b6, 8.9 min of wall time on two cores): the datasheet's own
+  figures at the three corners (VREF and supply sensitivity, ISFET current, run-mode currents,
+  output against pH and temperature with the code held, noise estimated from `.noise`, loop
+  curves), then its plots. The figures and plots are in the datasheet (doc/datasheet.md). The plot
+  script needs matplotlib.
 
 VREF draws 22.7 uA at tt besides the supply current (idd bench). The trim codes found at 26 C
 were 31 at tt, 30 at ss_cold and 32 at ff_hot. The ISFET model's temperature term is tc_vth =
@@ -179,7 +184,7 @@ The tests (measurements, and the SAR logic in ngspice against a comparator model
 | models | the ISFET bench model (Verilog-A) |
 | rtl | sar_cal and its d_cosim wrapper |
 | benches | ngspice decks, the command benches and the measurement code |
-| scripts | the gm/ID sweep (`make gmid` writes build/gmid), CPU times and the layout pictures |
+| scripts | the gm/ID sweep (`make gmid` writes build/gmid), CPU times, the layout pictures and the datasheet plots |
 | signoff | the configurations, the locked limits and the pending list |
-| doc | the design review table, the design notes, the crossings record and the layout pictures |
+| doc | the datasheet and its plots, the design review table, the design notes, the crossings record and the layout pictures |
 | tests | tests, their cases and the planted faults |
