@@ -118,7 +118,7 @@ These runs take minutes of CPU each, so they are make targets whose results are 
 - `make datasheet` (commit 568c3b6, 8.9 min of wall time on two cores): the datasheet's own
   figures at the three corners (VREF and supply sensitivity, ISFET current, run-mode currents,
   output against pH and temperature with the code held, noise estimated from `.noise`, loop
-  curves), then its plots. The figures and plots are in the datasheet (doc/datasheet.md). The plot
+  curves), then its plots. The figures and plots are in the Lugtec datasheet. The plot
   script needs matplotlib.
 
 VREF draws 22.7 uA at tt besides the supply current (idd bench). The trim codes found at 26 C
