@@ -165,6 +165,11 @@ These runs take minutes of CPU each, so they are make targets whose results are 
   corner, so the search at the ramp's done point is sound and the difference is the chain's null
   moving with the supply. The datasheet condition stands: en should rise after VDD is in range,
   and VREF must be valid before VDD reaches 1.3 V.
+- `make datasheet` (commit 568c3b6, 8.9 min of wall time on two cores): the datasheet's own
+  figures at the three corners (VREF and supply sensitivity, ISFET current, run-mode currents,
+  output against pH and temperature with the code held, noise estimated from `.noise`, loop
+  curves), then its plots. The figures and plots are in the Lugtec datasheet. The plot
+  script needs matplotlib.
 
 - `make calibration-record` (commit d10a8c6, 1 min 46 s of wall time on two runs at a time): the SAR
   in d_cosim against the chain model over 1000 draws (seed 20261) of vos_sum (sigma 3 mV) and
@@ -239,7 +244,7 @@ The tests (measurements, and the SAR logic in ngspice against a comparator model
 | rtl | sar_cal and its d_cosim wrapper |
 | flow | the stock flow's settings for sar_cal: config.mk, the SDC, its hooks and the OpenSTA script |
 | benches | ngspice decks, the command benches and the measurement code |
-| scripts | the gm/ID sweep (`make gmid` writes build/gmid), CPU times and the layout pictures |
+| scripts | the gm/ID sweep (`make gmid` writes build/gmid), CPU times, the layout pictures and the datasheet plots |
 | signoff | the configurations, the locked limits and the pending list |
-| doc | the design review table, the design notes, the crossings record and the layout pictures |
+| doc | the datasheet and its plots, the design review table, the design notes, the crossings record and the layout pictures |
 | tests | tests, their cases and the planted faults |

@@ -193,3 +193,15 @@ either side of each code boundary (`python3 benches/sar_bench.py` with BOUNDARY_
 four codes. This is the chain's settling and not a fault of the logic, so the boundary cases sit
 0.3 mV either side and all pass. In `make calibration-record`, 31 of the 1000 draws end one code away
 from the DC table, each with its tie output within 0.11 mV of the comparator's threshold.
+
+## Noise analysis with a save list
+The first output-noise deck of the datasheet bench kept only v(vout) and BIAS_OK with `save`, as
+the other decks do. ngspice then stopped with "no data saved for Noise analysis; analysis not
+run", since the noise vectors are not node voltages. The noise deck now saves every vector, and
+it also keeps ngspice's default solver, because KLU breaks `.noise`.
+
+## Noise totals read from the log
+The per-device noise totals were first read from the log that `print all` wrote. ngspice's notes
+go to the same file unbuffered, and one of them landed inside a number, so the parse failed at
+tt. The deck now prints the noise2 plot into a file of its own (`print all > noise_totals.txt`),
+and the bench reads that.
