@@ -4,8 +4,8 @@
 `include "disciplines.vams"
 
 module lugtec_chain(vdd, vss, vref, ph, tie, cmp_en, d0, d1, d2, d3, d4, d5, vout, cmp);
-    inout vdd, vss;
-    input vref, ph, tie, cmp_en, d0, d1, d2, d3, d4, d5;
+    inout vdd, vss, vref;
+    input ph, tie, cmp_en, d0, d1, d2, d3, d4, d5;
     output vout, cmp;
     electrical vdd, vss, vref, ph, tie, cmp_en, d0, d1, d2, d3, d4, d5, vout, cmp;
 
@@ -13,6 +13,9 @@ module lugtec_chain(vdd, vss, vref, ph, tie, cmp_en, d0, d1, d2, d3, d4, d5, vou
     parameter real f_cm = 0.625;                        // VCM, 15 of 24 units
     parameter real f_tc = 0.91667;                      // VTC, 22 of 24 units
     parameter real vref_nom = 1.2;                      // VREF at which the fitted levels hold (V)
+    // current that the chain draws from VREF, ladder, trim string and bias_gen
+    parameter real i_vref = 22.7e-6;                    // at 25 C (A)
+    parameter real i_vref_tc = 0.0;                     // (A/C)
 
     // CVCC gate voltage V_G (REFE) at the held Vds and Ids
     parameter real vg_7 = 1.0;                          // at pH 7, 25 C (V)
@@ -35,6 +38,8 @@ module lugtec_chain(vdd, vss, vref, ph, tie, cmp_en, d0, d1, d2, d3, d4, d5, vou
     parameter real gain_trim = 0.25;                    // VTRIM through Rtrim and the tap resistance
     parameter real gain_tc = 0.25;                      // VTC through Rtc
     parameter real vos_sum = 0.0;                       // output offset, the same in run and tie (V)
+    parameter real vos_tc = 0.0;                        // its drift from 25 C (V/C)
+    parameter real vos_tc2 = 0.0;                       // (V/C2)
     parameter real vout_min = 0.15;                     // output stage range (V)
     parameter real vout_max = 1.6;
     parameter real tau_out = 0.5e-6 from (0:inf);       // closed-loop settling (s)
@@ -43,6 +48,7 @@ module lugtec_chain(vdd, vss, vref, ph, tie, cmp_en, d0, d1, d2, d3, d4, d5, vou
     parameter real trim_mid = 0.33333;
     parameter real trim_step = 2.5e-3;
     parameter real trim_bow = 0.0;
+    parameter real trim_tc = 0.0;                       // drift of every level from 25 C (1/C)
 
     // comparator: VOUT against VCM
     parameter real vos_cmp = 0.0;                       // input offset (V)
@@ -72,6 +78,7 @@ module lugtec_chain(vdd, vss, vref, ph, tie, cmp_en, d0, d1, d2, d3, d4, d5, vou
     analog begin
         dt = $temperature - 298.15;
         vdd_v = V(vdd, vss);
+        I(vref, vss) <+ i_vref + i_vref_tc * dt;
 
         // references
         vcm = f_cm * V(vref, vss);
@@ -88,7 +95,7 @@ module lugtec_chain(vdd, vss, vref, ph, tie, cmp_en, d0, d1, d2, d3, d4, d5, vou
                + 4.0 * level(V(d2, vss), vdd_v) + 8.0 * level(V(d3, vss), vdd_v)
                + 16.0 * level(V(d4, vss), vdd_v) + 32.0 * level(V(d5, vss), vdd_v);
         vtrim = V(vref, vss) * (trim_mid + trim_step * (code - 32.0)
-                                + trim_bow * (code - 32.0) * (code - 32.0));
+                                + trim_bow * (code - 32.0) * (code - 32.0) + trim_tc * dt);
 
         // In tie both sensor paths come from VCM and add nothing to the output.
         tie_on = level(V(tie, vss), vdd_v);
@@ -97,7 +104,8 @@ module lugtec_chain(vdd, vss, vref, ph, tie, cmp_en, d0, d1, d2, d3, d4, d5, vou
 
         // inverting summer about VCM
         target = vcm + gain_g * (vcm - vg_in) + gain_t * (vcm - vt_in)
-                 + gain_trim * (vcm - vtrim) + gain_tc * (vcm - vtc) + vos_sum;
+                 + gain_trim * (vcm - vtrim) + gain_tc * (vcm - vtc)
+                 + vos_sum + vos_tc * dt + vos_tc2 * dt * dt;
         target = limit(target, vout_min, vout_max, 5.0e-3);
         V(vout, vss) <+ target - tau_out * ddt(V(vout, vss));
 

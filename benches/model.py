@@ -1,0 +1,419 @@
+#!/usr/bin/env python3
+"""Chain model against transistors: block benches, fitted parameters, nine held-code points."""
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import chain_run  # noqa: E402
+import measure  # noqa: E402
+import tc  # noqa: E402
+
+PH_POINTS = [4, 7, 10]
+TEMPERATURE_POINTS = [0, 25, 65]
+SWEEP = (0, 65, 5)
+KELVIN = 273.15
+ROOM = 298.15
+VREF_SOURCE = 1.2
+VREF_SOURCE_OHMS = 100.0
+# Rf over Rtc, both from the summer's own 0.35 um poly, so the ratio holds at every corner
+GAIN_TC = 0.25
+MODEL_OSDI = os.path.join(chain_run.ROOT, "build", "models", "lugtec_chain.osdi")
+
+SAVE_TABLES = """set wr_singlescale
+set wr_vecnames
+"""
+
+# CVCC, ISFET, pnp_core and summer in run mode, wired as the chain but placed by the deck
+FRONT_END = """
+.param code=32 tie_on=0
+VDD vdd 0 {vdd}
+Vph ph 0 7
+Xsrc vdd 0 ib_src vsref s s cvcc_src_amp
+Xgate vdd 0 ib_gate d vdref refe cvcc_gate_amp
+Xsum vdd 0 ib_sum vcm refe vt vtrim vtc tie vout summer
+Xcmp vdd 0 ib_cmp tie vdd vout vcm cmp comparator
+
+.control
+* source stepping alone, as in pnp_dc: the comparator latch stalls gmin stepping
+option gminsteps=0
+%(save)s
+foreach p 4 7 10
+  alter vph dc=$p
+  dc temp %(first)d %(last)d %(step)d
+  wrdata front_ph{$p}.txt v(refe) v(vt) v(vref) v(vcm) v(vtc) v(vout)
+end
+alter vph dc=7
+dc vph -10 24 17
+wrdata span.txt v(refe)
+dc vref_source 1.15 1.25 0.05
+wrdata vref.txt v(refe) v(vref)
+.endc
+.end
+"""
+
+# The summer with its trim DAC, the ladder and bias_gen, V_G and V_T from sources behind the
+# gate amplifier's 1 k and the pnp divider's R1||R2 of 110 k. The code is one source decoded to
+# the six bit lines, so one dc sweep covers every code.
+SUMMER = """
+VDD vdd 0 {vdd}
+Vph ph 0 7
+
+.control
+option gminsteps=0
+%(save)s
+alter vtie dc=%(vdd)s
+dc vcode 3 63 4
+wrdata tie_codes.txt v(vout) v(vtrim) v(vcm) v(vtc) v(vref)
+alter vtie dc=0
+dc vgs 0.9 1.1 0.1
+wrdata gain_g.txt v(vout) v(vg) v(vcm) v(vtrim) v(vtc) v(vt)
+dc vgs 0 1.8 1.8
+wrdata range.txt v(vout)
+dc vts 0.5 0.66 0.08
+wrdata gain_t.txt v(vout) v(vt)
+dc temp 0 65 13
+wrdata run_temp.txt v(vout) v(vtrim) v(vcm) v(vtc) v(vref) v(vg) v(vt)
+.endc
+.end
+"""
+
+# The chain holds the code that its calibration found; the bench holds the same code as bits.
+HELD = """
+Vdd vdd 0 {vdd}
+%(bits)s
+Vph ph 0 7
+Xchain vdd ph vout d0 d1 d2 d3 d4 d5 held_code_fixture
+
+.control
+save v(vout) v(xchain.bias_ok)
+%(save)s
+foreach p %(points)s
+  alter vph dc=$p
+  dc temp %(first)d %(last)d %(step)d
+  wrdata %(prefix)s_ph{$p}.txt v(vout) v(xchain.bias_ok)
+end
+.endc
+.end
+"""
+
+MODEL = """Lugtec chain model at the bench's points
+.control
+pre_osdi '%(osdi)s'
+.endc
+
+.model chain_fit lugtec_chain %(parameters)s
+
+Vdd vdd 0 %(vdd)s
+Vref_source vref_source 0 %(vref)s
+Rref_source vref_source vref %(ohms)s
+Vph ph 0 7
+Vtie tie 0 0
+Vcmp_en cmp_en 0 0
+%(bits)s
+Nchain vdd 0 vref ph tie cmp_en d0 d1 d2 d3 d4 d5 vout cmp chain_fit
+Cload vout 0 2p
+Rload vout 0 1Meg
+
+.control
+%(save)s
+foreach p %(points)s
+  alter vph dc=$p
+  dc temp %(first)d %(last)d %(step)d
+  wrdata %(prefix)s_ph{$p}.txt v(vout)
+end
+.endc
+.end
+"""
+
+
+# ---- fitting --------------------------------------------------------------------------------
+
+def solve(matrix, vector):
+    """Gaussian elimination with partial pivoting; a singular system is an error."""
+    size = len(vector)
+    rows = [list(map(float, row)) + [float(value)] for row, value in zip(matrix, vector)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda index: abs(rows[index][column]))
+        if abs(rows[pivot][column]) < 1e-300:
+            raise measure.MeasureError("the fit is singular")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for index in range(column + 1, size):
+            share = rows[index][column] / rows[column][column]
+            for k in range(column, size + 1):
+                rows[index][k] -= share * rows[column][k]
+    result = [0.0] * size
+    for column in reversed(range(size)):
+        rest = sum(rows[column][k] * result[k] for k in range(column + 1, size))
+        result[column] = (rows[column][size] - rest) / rows[column][column]
+    return result
+
+
+def least_squares(basis_rows, values):
+    """Coefficients of the basis that fit the values best; more points than terms are needed."""
+    if len(basis_rows) != len(values) or not values:
+        raise measure.MeasureError("a fit needs one value for every row of its basis")
+    terms = len(basis_rows[0])
+    if len(values) <= terms:
+        raise measure.MeasureError(f"{len(values)} points cannot fit {terms} terms")
+    for row, value in zip(basis_rows, values):
+        if len(row) != terms:
+            raise measure.MeasureError("ragged fit basis")
+        if not all(math.isfinite(x) for x in list(row) + [value]):
+            raise measure.MeasureError("a fit point is not a finite number")
+    normal = [[sum(row[i] * row[j] for row in basis_rows) for j in range(terms)] for i in range(terms)]
+    right = [sum(row[i] * value for row, value in zip(basis_rows, values)) for i in range(terms)]
+    return solve(normal, right)
+
+
+def line_slope(x, y):
+    return least_squares([[1.0, value] for value in x], y)[1]
+
+
+def fit_quadratic_tc(temperatures, values):
+    """Value at 25 C, first and second order TC per C, with temperatures in C."""
+    dt = [t + KELVIN - ROOM for t in temperatures]
+    return least_squares([[1.0, d, d * d] for d in dt], values)
+
+
+def fit_gate(points, vg_vref, vref_nom):
+    """vg_7, vg_tc, vg_tc2 and vg_slope from (pH, temperature C, VREF pin, V_G) points."""
+    basis, values = [], []
+    for ph, temperature, vref, vg in points:
+        dt = temperature + KELVIN - ROOM
+        basis.append([1.0, dt, dt * dt, (temperature + KELVIN) / ROOM * (ph - 7.0)])
+        values.append(vg - vg_vref * (vref - vref_nom))
+    if len({point[0] for point in points}) < 2:
+        raise measure.MeasureError("the gate voltage fit needs at least two pH values")
+    return dict(zip(("vg_7", "vg_tc", "vg_tc2", "vg_slope"), least_squares(basis, values)))
+
+
+def fit_trim(codes, levels):
+    """trim_mid, trim_step and trim_bow from the DAC level (fraction of VREF) at each code."""
+    centred = [code - 32.0 for code in codes]
+    return dict(zip(("trim_mid", "trim_step", "trim_bow"),
+                    least_squares([[1.0, c, c * c] for c in centred], levels)))
+
+
+def worst_error(model, chain):
+    """Largest |model - chain| over the points of the chain, in the units given, and its point.
+
+    Both are {point: value}; every chain point must be in the model, and no value may be missing
+    or other than a finite number."""
+    if not chain:
+        raise measure.MeasureError("no transistor points to compare")
+    if set(model) != set(chain):
+        missing = sorted(set(chain) ^ set(model), key=str)
+        raise measure.MeasureError(f"model and chain points differ at {missing}")
+    worst, where = -1.0, None
+    for point in sorted(chain, key=str):
+        for value in (model[point], chain[point]):
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise measure.MeasureError(f"point {point} has no number ({value!r})")
+        error = abs(model[point] - chain[point])
+        if error > worst:
+            worst, where = error, point
+    return worst, where
+
+
+# ---- tables ---------------------------------------------------------------------------------
+
+def sweep(table, *names):
+    """The scale column (first) and the named columns of a dc sweep table."""
+    scale = next(iter(table))
+    return [table[scale]] + [measure.column(table, name) for name in names]
+
+
+def at_points(scale, values, points, tolerance=1e-6):
+    """Values at the given scale points, each of which must be in the sweep."""
+    found = {}
+    for point in points:
+        matches = [v for s, v in zip(scale, values) if abs(s - point) < tolerance]
+        if len(matches) != 1:
+            raise measure.MeasureError(f"the sweep has {len(matches)} points at {point}")
+        found[point] = matches[0]
+    return found
+
+
+def check_temperatures(scale):
+    expected = list(range(SWEEP[0], SWEEP[1] + 1, SWEEP[2]))
+    if len(scale) != len(expected) or any(abs(a - b) > 1e-6 for a, b in zip(scale, expected)):
+        raise measure.MeasureError(f"temperature sweep is {scale}, expected {expected}")
+
+
+# ---- bench ----------------------------------------------------------------------------------
+
+def sweep_fields():
+    return {"first": SWEEP[0], "last": SWEEP[1], "step": SWEEP[2], "save": SAVE_TABLES}
+
+
+def code_bits(code, supply):
+    if not 0 <= code <= 63:
+        raise measure.MeasureError(f"trim code {code} is outside 0 to 63")
+    return "\n".join(f"Vd{bit} d{bit} 0 {supply * ((code >> bit) & 1)}" for bit in range(6))
+
+
+def fit_front_end(setting):
+    """Gate voltage, VT pin, ladder fractions, VREF current and the gate amplifier's span."""
+    rows, vt_points, fractions_cm, fractions_tc, currents = [], [], [], [], []
+    for ph in PH_POINTS:
+        temperature, refe, vt, vref, vcm, vtc = sweep(setting.table("front", f"front_ph{ph}.txt"),
+                                                      "refe", "vt", "vref", "vcm", "vtc")
+        check_temperatures(temperature)
+        for index, t in enumerate(temperature):
+            rows.append((ph, t, vref[index], refe[index]))
+            vt_points.append((t, vt[index]))
+            fractions_cm.append(vcm[index] / vref[index])
+            fractions_tc.append(vtc[index] / vref[index])
+            currents.append((t, (VREF_SOURCE - vref[index]) / VREF_SOURCE_OHMS))
+
+    source, refe, vref = sweep(setting.table("front", "vref.txt"), "refe", "vref")
+    vg_vref = line_slope(vref, refe)
+    current = fit_quadratic_tc([t for t, _ in currents], [i for _, i in currents])
+    vref_nom = VREF_SOURCE - VREF_SOURCE_OHMS * current[0]
+
+    parameters = {"f_cm": sum(fractions_cm) / len(fractions_cm),
+                  "f_tc": sum(fractions_tc) / len(fractions_tc),
+                  "vref_nom": vref_nom, "vg_vref": vg_vref,
+                  "i_vref": current[0], "i_vref_tc": current[1]}
+    parameters.update(fit_gate(rows, vg_vref, vref_nom))
+    vt_fit = fit_quadratic_tc([t for t, _ in vt_points], [v for _, v in vt_points])
+    parameters.update(zip(("vt_25", "vt_tc", "vt_tc2"), vt_fit))
+
+    _, span = sweep(setting.table("front", "span.txt"), "refe")
+    parameters["vg_min"], parameters["vg_max"] = min(span), max(span)
+    return parameters
+
+
+def offsets(parameters, vout, vcm, vg, vt, vtrim, vtc):
+    """The summer's output offset at each point, from its pin voltages and fitted gains."""
+    return [vout[i] - vcm[i] - parameters["gain_g"] * (vcm[i] - vg[i])
+            - parameters["gain_t"] * (vcm[i] - vt[i]) - parameters["gain_trim"] * (vcm[i] - vtrim[i])
+            - parameters["gain_tc"] * (vcm[i] - vtc[i]) for i in range(len(vout))]
+
+
+def fit_summer(setting, temperature):
+    """Path gains, trim levels, output offset and output range of the summer."""
+    parameters = {"gain_tc": GAIN_TC}
+
+    source, vout, vg = sweep(setting.table("summer", "gain_g.txt"), "vout", "vg")
+    parameters["gain_g"] = -line_slope(vg, vout)
+    source, vout, vt = sweep(setting.table("summer", "gain_t.txt"), "vout", "vt")
+    parameters["gain_t"] = -line_slope(vt, vout)
+    source, vout = sweep(setting.table("summer", "range.txt"), "vout")
+    parameters["vout_min"], parameters["vout_max"] = min(vout), max(vout)
+
+    # trim levels at the bench temperature, moved to 25 C with the level's own TC below
+    codes, vout, vtrim, vcm, vtc, vref = sweep(setting.table("summer", "tie_codes.txt"),
+                                               "vout", "vtrim", "vcm", "vtc", "vref")
+    if [round(c) for c in codes] != list(range(3, 64, 4)):
+        raise measure.MeasureError(f"the code sweep holds {codes}")
+    parameters["gain_trim"] = -line_slope(vtrim, vout)
+    trim = fit_trim(codes, [a / b for a, b in zip(vtrim, vref)])
+    zeros = [0.0] * len(vout)
+    tie = offsets(dict(parameters, gain_g=0.0, gain_t=0.0), vout, vcm, zeros, zeros, vtrim, vtc)
+
+    temperatures, vout, vtrim, vcm, vtc, vref, vg, vt = sweep(
+        setting.table("summer", "run_temp.txt"), "vout", "vtrim", "vcm", "vtc", "vref", "vg", "vt")
+    run = offsets(parameters, vout, vcm, vg, vt, vtrim, vtc)
+    parameters.update(zip(("vos_sum", "vos_tc", "vos_tc2"), fit_quadratic_tc(temperatures, run)))
+    level_tc = line_slope(temperatures, [a / b for a, b in zip(vtrim, vref)])
+    trim["trim_mid"] -= level_tc * (temperature - 25.0)
+    parameters.update(trim, trim_tc=level_tc)
+
+    # tie against run at the bench temperature, printed only
+    dt = temperature + KELVIN - ROOM
+    at_bench = parameters["vos_sum"] + parameters["vos_tc"] * dt + parameters["vos_tc2"] * dt * dt
+    parameters["tie_offset_shift"] = sum(tie) / len(tie) - at_bench
+    parameters["tie_offset_spread"] = max(tie) - min(tie)
+    return parameters
+
+
+MODEL_PARAMETERS = (
+    "f_cm", "f_tc", "vref_nom", "i_vref", "i_vref_tc", "vg_7", "vg_tc", "vg_tc2", "vg_slope",
+    "vg_vref", "vg_min", "vg_max", "vt_25", "vt_tc", "vt_tc2", "gain_g", "gain_t", "gain_trim",
+    "gain_tc", "vos_sum", "vos_tc", "vos_tc2", "vout_min", "vout_max", "trim_mid", "trim_step",
+    "trim_bow", "trim_tc")
+
+
+def model_deck(parameters, code, supply, points=PH_POINTS, sweep_range=SWEEP, prefix="model"):
+    """A plain deck of the chain model at a held code, swept over temperature at each pH."""
+    missing = [name for name in MODEL_PARAMETERS if name not in parameters]
+    if missing:
+        raise measure.MeasureError(f"no fitted value for {', '.join(missing)}")
+    values = " ".join(f"{name}={parameters[name]:.9g}" for name in MODEL_PARAMETERS)
+    return MODEL % {"osdi": MODEL_OSDI, "parameters": values, "vdd": supply, "vref": VREF_SOURCE,
+                    "ohms": VREF_SOURCE_OHMS, "bits": code_bits(code, supply), "save": SAVE_TABLES,
+                    "points": " ".join(f"{p:g}" for p in points), "first": sweep_range[0],
+                    "last": sweep_range[1], "step": sweep_range[2], "prefix": prefix}
+
+
+def held_deck(setting, code, points=PH_POINTS, sweep_range=SWEEP, prefix="chain"):
+    """The transistor chain in run mode at a held code, swept over temperature at each pH."""
+    stimulus = HELD % {"bits": code_bits(code, setting.vdd), "save": SAVE_TABLES,
+                       "points": " ".join(f"{p:g}" for p in points), "first": sweep_range[0],
+                       "last": sweep_range[1], "step": sweep_range[2], "prefix": prefix}
+    return chain_run.deck(setting, f"Lugtec chain with code {code} held", stimulus,
+                          fixture="held_code_fixture.spice")
+
+
+def point_levels(setting, run, prefix, supply=None):
+    """VOUT at the nine points, {(pH, temperature): volts}, from one run's sweeps."""
+    levels = {}
+    for ph in PH_POINTS:
+        table = setting.table(run, f"{prefix}_ph{ph}.txt")
+        temperature, vout = sweep(table, "vout")
+        check_temperatures(temperature)
+        if supply is not None and min(measure.column(table, "xchain.bias_ok")) < 0.5 * supply:
+            raise measure.MeasureError(f"BIAS_OK is low in the held-code sweep at pH {ph}")
+        for t, v in at_points(temperature, vout, TEMPERATURE_POINTS).items():
+            levels[(ph, t)] = v
+    return levels
+
+
+def fit(setting):
+    """Every model parameter from the block runs of this corner."""
+    parameters = fit_front_end(setting)
+    parameters.update(fit_summer(setting, float(os.environ.get("SIGNOFF_TEMP", "27"))))
+    return parameters
+
+
+def block_decks(setting):
+    fields = sweep_fields()
+    return {
+        "front": chain_run.deck(setting, "Lugtec model bench, CVCC and pnp in the chain",
+                                FRONT_END % fields, fixture="chain_blocks.spice"),
+        "summer": chain_run.deck(setting, "Lugtec model bench, summer and trim DAC",
+                                 SUMMER % dict(fields, vdd=setting.vdd), fixture="model_summer.spice"),
+    }
+
+
+def body(setting):
+    decks = block_decks(setting)
+    decks["calibration"] = chain_run.deck(setting, "Lugtec model bench, calibrated start-up", tc.STIMULUS)
+    logs = chain_run.run_all(setting, decks)
+    measure.done_time(setting.table("calibration", "tc.txt"), setting.vdd)
+    code = round(chain_run.figure(logs["calibration"], "trim_code"))
+    parameters = fit(setting)
+
+    chain_run.run_all(setting, {"chain": held_deck(setting, code),
+                                "model": model_deck(parameters, code, setting.vdd)})
+    chain = point_levels(setting, "chain", "chain", setting.vdd)
+    model = point_levels(setting, "model", "model")
+    error, where = worst_error(model, chain)
+
+    for ph, t in sorted(chain):
+        print(f"vout_ph{ph}_t{t}_chain_v = {chain[(ph, t)]:.6f}")
+        print(f"vout_ph{ph}_t{t}_model_v = {model[(ph, t)]:.6f}")
+    print(f"err_mv = {error * 1e3:.4f}")
+    print(f"err_at_ph = {where[0]}")
+    print(f"err_at_c = {where[1]}")
+    for ph in (4, 10):
+        values = [model[(ph, t)] for t in TEMPERATURE_POINTS]
+        print(f"tc_ph{ph}_mv_per_c = {measure.box_tc(TEMPERATURE_POINTS, values) * 1e3:.5f}")
+    print(f"trim_code = {code}")
+    for name, value in parameters.items():
+        print(f"{name} = {value:.6g}")
+
+if __name__ == "__main__":
+    sys.exit(chain_run.main("model", body))
