@@ -12,6 +12,7 @@ import tc  # noqa: E402
 PH_POINTS = [4, 7, 10]
 TEMPERATURE_POINTS = [0, 25, 65]
 SWEEP = (0, 65, 5)
+MODEL_SWEEP = (0, 65, 1)
 KELVIN = 273.15
 ROOM = 298.15
 VREF_SOURCE = 1.2
@@ -90,8 +91,10 @@ save v(vout) v(xchain.bias_ok)
 %(save)s
 foreach p %(points)s
   alter vph dc=$p
-  dc temp %(first)d %(last)d %(step)d
-  wrdata %(prefix)s_ph{$p}.txt v(vout) v(xchain.bias_ok)
+  foreach t %(temperatures)s
+    dc temp $t $t 1
+    wrdata %(prefix)s_ph{$p}_t{$t}.txt v(vout) v(xchain.bias_ok)
+  end
 end
 .endc
 .end
@@ -235,8 +238,8 @@ def at_points(scale, values, points, tolerance=1e-6):
     return found
 
 
-def check_temperatures(scale):
-    expected = list(range(SWEEP[0], SWEEP[1] + 1, SWEEP[2]))
+def check_temperatures(scale, sweep_range=SWEEP):
+    expected = list(range(sweep_range[0], sweep_range[1] + 1, sweep_range[2]))
     if len(scale) != len(expected) or any(abs(a - b) > 1e-6 for a, b in zip(scale, expected)):
         raise measure.MeasureError(f"temperature sweep is {scale}, expected {expected}")
 
@@ -336,7 +339,7 @@ MODEL_PARAMETERS = (
     "trim_bow", "trim_tc")
 
 
-def model_deck(parameters, code, supply, points=PH_POINTS, sweep_range=SWEEP, prefix="model"):
+def model_deck(parameters, code, supply, points=PH_POINTS, sweep_range=MODEL_SWEEP, prefix="model"):
     """A plain deck of the chain model at a held code, swept over temperature at each pH."""
     missing = [name for name in MODEL_PARAMETERS if name not in parameters]
     if missing:
@@ -348,27 +351,39 @@ def model_deck(parameters, code, supply, points=PH_POINTS, sweep_range=SWEEP, pr
                     "last": sweep_range[1], "step": sweep_range[2], "prefix": prefix}
 
 
-def held_deck(setting, code, points=PH_POINTS, sweep_range=SWEEP, prefix="chain"):
-    """The transistor chain in run mode at a held code, swept over temperature at each pH."""
+def held_deck(setting, code, points=PH_POINTS, temperatures=TEMPERATURE_POINTS, prefix="chain"):
+    """The transistor chain in run mode at a held code, one operating point at each pH and
+    temperature."""
     stimulus = HELD % {"bits": code_bits(code, setting.vdd), "save": SAVE_TABLES,
-                       "points": " ".join(f"{p:g}" for p in points), "first": sweep_range[0],
-                       "last": sweep_range[1], "step": sweep_range[2], "prefix": prefix}
+                       "points": " ".join(f"{p:g}" for p in points),
+                       "temperatures": " ".join(f"{t:g}" for t in temperatures), "prefix": prefix}
     return chain_run.deck(setting, f"Lugtec chain with code {code} held", stimulus,
                           fixture="held_code_fixture.spice")
 
 
-def point_levels(setting, run, prefix, supply=None):
-    """VOUT at the nine points, {(pH, temperature): volts}, from one run's sweeps."""
+def chain_levels(setting, run, prefix, points=PH_POINTS, temperatures=TEMPERATURE_POINTS):
+    """VOUT of the held-code chain, {(pH, temperature): volts}, with the bias running at each."""
     levels = {}
-    for ph in PH_POINTS:
-        table = setting.table(run, f"{prefix}_ph{ph}.txt")
-        temperature, vout = sweep(table, "vout")
-        check_temperatures(temperature)
-        if supply is not None and min(measure.column(table, "xchain.bias_ok")) < 0.5 * supply:
-            raise measure.MeasureError(f"BIAS_OK is low in the held-code sweep at pH {ph}")
-        for t, v in at_points(temperature, vout, TEMPERATURE_POINTS).items():
-            levels[(ph, t)] = v
+    for ph in points:
+        for t in temperatures:
+            table = setting.table(run, f"{prefix}_ph{ph:g}_t{t:g}.txt")
+            vout = measure.column(table, "vout")
+            if len(vout) != 1:
+                raise measure.MeasureError(f"{len(vout)} points at pH {ph:g}, {t:g} C, expected one")
+            if min(measure.column(table, "xchain.bias_ok")) < 0.5 * setting.vdd:
+                raise measure.MeasureError(f"BIAS_OK is low at pH {ph:g}, {t:g} C")
+            levels[(ph, t)] = vout[0]
     return levels
+
+
+def model_levels(setting, run, prefix, points=PH_POINTS, sweep_range=MODEL_SWEEP):
+    """The model's VOUT against temperature at each pH, {pH: (temperatures, volts)}."""
+    curves = {}
+    for ph in points:
+        temperature, vout = sweep(setting.table(run, f"{prefix}_ph{ph:g}.txt"), "vout")
+        check_temperatures(temperature, sweep_range)
+        curves[ph] = (temperature, vout)
+    return curves
 
 
 def fit(setting):
@@ -389,8 +404,9 @@ def block_decks(setting):
 
 
 def body(setting):
-    decks = block_decks(setting)
-    decks["calibration"] = chain_run.deck(setting, "Lugtec model bench, calibrated start-up", tc.STIMULUS)
+    decks = {"calibration": chain_run.deck(setting, "Lugtec model bench, calibrated start-up",
+                                           tc.STIMULUS)}
+    decks.update(block_decks(setting))
     logs = chain_run.run_all(setting, decks)
     measure.done_time(setting.table("calibration", "tc.txt"), setting.vdd)
     code = round(chain_run.figure(logs["calibration"], "trim_code"))
@@ -398,8 +414,12 @@ def body(setting):
 
     chain_run.run_all(setting, {"chain": held_deck(setting, code),
                                 "model": model_deck(parameters, code, setting.vdd)})
-    chain = point_levels(setting, "chain", "chain", setting.vdd)
-    model = point_levels(setting, "model", "model")
+    chain = chain_levels(setting, "chain", "chain")
+    curves = model_levels(setting, "model", "model")
+    model = {}
+    for ph, (temperature, vout) in curves.items():
+        for t, v in at_points(temperature, vout, TEMPERATURE_POINTS).items():
+            model[(ph, t)] = v
     error, where = worst_error(model, chain)
 
     for ph, t in sorted(chain):
@@ -409,8 +429,8 @@ def body(setting):
     print(f"err_at_ph = {where[0]}")
     print(f"err_at_c = {where[1]}")
     for ph in (4, 10):
-        values = [model[(ph, t)] for t in TEMPERATURE_POINTS]
-        print(f"tc_ph{ph}_mv_per_c = {measure.box_tc(TEMPERATURE_POINTS, values) * 1e3:.5f}")
+        temperature, vout = curves[ph]
+        print(f"tc_ph{ph}_mv_per_c = {measure.box_tc(temperature, vout) * 1e3:.5f}")
     print(f"trim_code = {code}")
     for name, value in parameters.items():
         print(f"{name} = {value:.6g}")
