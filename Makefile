@@ -11,7 +11,7 @@ GMID       := $(BUILD)/gmid/nfet_01v8.csv
 LAYOUTS    := $(BUILD)/layout/pnp_core.gds $(BUILD)/layout/summer.gds
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all models sar gmid layout layout-pictures test signoff chain slow-ramp tc-mismatch crossings cpu-times clean
+.PHONY: all models sar gmid layout layout-pictures test signoff chain slow-ramp tc-mismatch crossings cpu-times model-records clean
 
 all: models sar gmid layout
 
@@ -80,6 +80,13 @@ CROSSING_BENCHES := cvcc_dc cvcc_loop summer_loop comparator bias_start bias_mon
 crossings: all
 	set -o pipefail; signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 		--out $(BUILD)/signoff/crossings -j 3 | tee $(BUILD)/crossings.log
+
+# chain model over the pH range that the CVCC holds and over 0 to 65 C in 1 C steps, at tt;
+# the table goes to build/model_records.md
+model-records: all
+	set -o pipefail; signoff sim benches/model_records.toml model_records --corner tt --out $(BUILD)/signoff/model_records \
+		-j 2 | tee $(BUILD)/model_records.log
+	test -s $(BUILD)/model_records.md
 
 # CPU time of each bench at tt, one nominal run at a time
 cpu-times: all

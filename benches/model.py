@@ -42,13 +42,13 @@ option gminsteps=0
 foreach p 4 7 10
   alter vph dc=$p
   dc temp %(first)d %(last)d %(step)d
-  wrdata front_ph{$p}.txt v(refe) v(vt) v(vref) v(vcm) v(vtc) v(vout)
+  wrdata front_ph{$p}.txt v(refe) v(vt) v(vref) v(vcm) v(vtc) v(vout) v(d) v(s) v(bias_ok)
 end
 alter vph dc=7
-dc vph -10 24 17
+dc vph -30 40 35
 wrdata span.txt v(refe)
 dc vref_source 1.15 1.25 0.05
-wrdata vref.txt v(refe) v(vref)
+wrdata vref.txt v(refe) v(vref) v(d) v(s) v(bias_ok)
 .endc
 .end
 """
@@ -61,20 +61,23 @@ VDD vdd 0 {vdd}
 Vph ph 0 7
 
 .control
-option gminsteps=0
+* Newton needs more than its default iterations here. With gmin stepping off, as in the front
+* end's deck, the first point of a sweep at 0 C can land on a transient operating point where the
+* CVCC has not settled.
+option itl1=1000 itl2=1000
 %(save)s
 alter vtie dc=%(vdd)s
 dc vcode 3 63 4
-wrdata tie_codes.txt v(vout) v(vtrim) v(vcm) v(vtc) v(vref)
+wrdata tie_codes.txt v(vout) v(vtrim) v(vcm) v(vtc) v(vref) v(d) v(s) v(bias_ok)
 alter vtie dc=0
 dc vgs 0.9 1.1 0.1
-wrdata gain_g.txt v(vout) v(vg) v(vcm) v(vtrim) v(vtc) v(vt)
+wrdata gain_g.txt v(vout) v(vg) v(vcm) v(vtrim) v(vtc) v(vt) v(vref) v(d) v(s) v(bias_ok)
 dc vgs 0 1.8 1.8
-wrdata range.txt v(vout)
+wrdata range.txt v(vout) v(vref) v(d) v(s) v(bias_ok)
 dc vts 0.5 0.66 0.08
-wrdata gain_t.txt v(vout) v(vt)
+wrdata gain_t.txt v(vout) v(vt) v(vref) v(d) v(s) v(bias_ok)
 dc temp 0 65 13
-wrdata run_temp.txt v(vout) v(vtrim) v(vcm) v(vtc) v(vref) v(vg) v(vt)
+wrdata run_temp.txt v(vout) v(vtrim) v(vcm) v(vtc) v(vref) v(vg) v(vt) v(d) v(s) v(bias_ok)
 .endc
 .end
 """
@@ -87,13 +90,13 @@ Vph ph 0 7
 Xchain vdd ph vout d0 d1 d2 d3 d4 d5 held_code_fixture
 
 .control
-save v(vout) v(xchain.bias_ok)
+save v(vout) v(xchain.bias_ok) v(xchain.d) v(xchain.s) v(xchain.vref)
 %(save)s
 foreach p %(points)s
   alter vph dc=$p
   foreach t %(temperatures)s
     dc temp $t $t 1
-    wrdata %(prefix)s_ph{$p}_t{$t}.txt v(vout) v(xchain.bias_ok)
+    wrdata %(prefix)s_ph{$p}_t{$t}.txt v(vout) v(xchain.bias_ok) v(xchain.d) v(xchain.s) v(xchain.vref)
   end
 end
 .endc
@@ -238,6 +241,26 @@ def at_points(scale, values, points, tolerance=1e-6):
     return found
 
 
+def check_operating(table, supply, prefix=""):
+    """Every point of a transistor run must have its bias running and the CVCC holding Vds at
+    5/12 of VREF within 5 mV; a failed operating point shows up here."""
+    vref = measure.column(table, prefix + "vref")
+    vds = [d - s for d, s in zip(measure.column(table, prefix + "d"), measure.column(table, prefix + "s"))]
+    bias_ok = measure.column(table, prefix + "bias_ok")
+    for index, (level, held, ok) in enumerate(zip(vref, vds, bias_ok)):
+        if abs(held - level * 5.0 / 12.0) > 5e-3:
+            raise measure.MeasureError(f"point {index}: the CVCC holds Vds at {held:.4f} V")
+        if not 0.9 * supply < ok < supply + 5e-3:
+            raise measure.MeasureError(f"point {index}: BIAS_OK is at {ok:.4f} V")
+
+
+def checked(setting, run, name, prefix=""):
+    """A table of a transistor run whose every point passed check_operating."""
+    table = setting.table(run, name)
+    check_operating(table, setting.vdd, prefix)
+    return table
+
+
 def check_temperatures(scale, sweep_range=SWEEP):
     expected = list(range(sweep_range[0], sweep_range[1] + 1, sweep_range[2]))
     if len(scale) != len(expected) or any(abs(a - b) > 1e-6 for a, b in zip(scale, expected)):
@@ -260,7 +283,7 @@ def fit_front_end(setting):
     """Gate voltage, VT pin, ladder fractions, VREF current and the gate amplifier's span."""
     rows, vt_points, fractions_cm, fractions_tc, currents = [], [], [], [], []
     for ph in PH_POINTS:
-        temperature, refe, vt, vref, vcm, vtc = sweep(setting.table("front", f"front_ph{ph}.txt"),
+        temperature, refe, vt, vref, vcm, vtc = sweep(checked(setting, "front", f"front_ph{ph}.txt"),
                                                       "refe", "vt", "vref", "vcm", "vtc")
         check_temperatures(temperature)
         for index, t in enumerate(temperature):
@@ -270,7 +293,7 @@ def fit_front_end(setting):
             fractions_tc.append(vtc[index] / vref[index])
             currents.append((t, (VREF_SOURCE - vref[index]) / VREF_SOURCE_OHMS))
 
-    source, refe, vref = sweep(setting.table("front", "vref.txt"), "refe", "vref")
+    source, refe, vref = sweep(checked(setting, "front", "vref.txt"), "refe", "vref")
     vg_vref = line_slope(vref, refe)
     current = fit_quadratic_tc([t for t, _ in currents], [i for _, i in currents])
     vref_nom = VREF_SOURCE - VREF_SOURCE_OHMS * current[0]
@@ -299,15 +322,15 @@ def fit_summer(setting, temperature):
     """Path gains, trim levels, output offset and output range of the summer."""
     parameters = {"gain_tc": GAIN_TC}
 
-    source, vout, vg = sweep(setting.table("summer", "gain_g.txt"), "vout", "vg")
+    source, vout, vg = sweep(checked(setting, "summer", "gain_g.txt"), "vout", "vg")
     parameters["gain_g"] = -line_slope(vg, vout)
-    source, vout, vt = sweep(setting.table("summer", "gain_t.txt"), "vout", "vt")
+    source, vout, vt = sweep(checked(setting, "summer", "gain_t.txt"), "vout", "vt")
     parameters["gain_t"] = -line_slope(vt, vout)
-    source, vout = sweep(setting.table("summer", "range.txt"), "vout")
+    source, vout = sweep(checked(setting, "summer", "range.txt"), "vout")
     parameters["vout_min"], parameters["vout_max"] = min(vout), max(vout)
 
     # trim levels at the bench temperature, moved to 25 C with the level's own TC below
-    codes, vout, vtrim, vcm, vtc, vref = sweep(setting.table("summer", "tie_codes.txt"),
+    codes, vout, vtrim, vcm, vtc, vref = sweep(checked(setting, "summer", "tie_codes.txt"),
                                                "vout", "vtrim", "vcm", "vtc", "vref")
     if [round(c) for c in codes] != list(range(3, 64, 4)):
         raise measure.MeasureError(f"the code sweep holds {codes}")
@@ -317,7 +340,7 @@ def fit_summer(setting, temperature):
     tie = offsets(dict(parameters, gain_g=0.0, gain_t=0.0), vout, vcm, zeros, zeros, vtrim, vtc)
 
     temperatures, vout, vtrim, vcm, vtc, vref, vg, vt = sweep(
-        setting.table("summer", "run_temp.txt"), "vout", "vtrim", "vcm", "vtc", "vref", "vg", "vt")
+        checked(setting, "summer", "run_temp.txt"), "vout", "vtrim", "vcm", "vtc", "vref", "vg", "vt")
     run = offsets(parameters, vout, vcm, vg, vt, vtrim, vtc)
     parameters.update(zip(("vos_sum", "vos_tc", "vos_tc2"), fit_quadratic_tc(temperatures, run)))
     level_tc = line_slope(temperatures, [a / b for a, b in zip(vtrim, vref)])
@@ -362,16 +385,14 @@ def held_deck(setting, code, points=PH_POINTS, temperatures=TEMPERATURE_POINTS, 
 
 
 def chain_levels(setting, run, prefix, points=PH_POINTS, temperatures=TEMPERATURE_POINTS):
-    """VOUT of the held-code chain, {(pH, temperature): volts}, with the bias running at each."""
+    """VOUT of the held-code chain, {(pH, temperature): volts}, each point checked."""
     levels = {}
     for ph in points:
         for t in temperatures:
-            table = setting.table(run, f"{prefix}_ph{ph:g}_t{t:g}.txt")
+            table = checked(setting, run, f"{prefix}_ph{ph:g}_t{t:g}.txt", "xchain.")
             vout = measure.column(table, "vout")
             if len(vout) != 1:
                 raise measure.MeasureError(f"{len(vout)} points at pH {ph:g}, {t:g} C, expected one")
-            if min(measure.column(table, "xchain.bias_ok")) < 0.5 * setting.vdd:
-                raise measure.MeasureError(f"BIAS_OK is low at pH {ph:g}, {t:g} C")
             levels[(ph, t)] = vout[0]
     return levels
 

@@ -19,12 +19,20 @@ VREF_NOM = 1.2 - 100 * 22.7e-6
 
 class TableSetting:
     """Stand-in for the corner setting that reads tables from a folder."""
+    vdd = 1.8
 
     def __init__(self, folder):
         self.outdir = str(folder)
 
     def table(self, run, name):
         return measure.read_table(os.path.join(self.outdir, run, name))
+
+
+def held(vref, prefix="v(", vds=None):
+    """Columns of a transistor run whose CVCC holds Vds and whose bias runs."""
+    vds = vds or [v * 5 / 12 for v in vref]
+    return {f"{prefix}vref)": vref, f"{prefix}d)": [0.4 + v for v in vds], f"{prefix}s)": [0.4] * len(vref),
+            f"{prefix}bias_ok)": [1.8] * len(vref)}
 
 
 def write(folder, run, name, columns):
@@ -51,11 +59,12 @@ def front_tables(folder, gate=GATE, ph_column=None):
             "temp-sweep": temperatures,
             "v(refe)": [gate_voltage(ph, t, v, gate) for t, v in zip(temperatures, vref)],
             "v(vt)": vt, "v(vref)": vref, "v(vcm)": [0.625 * v for v in vref],
-            "v(vtc)": [22 / 24 * v for v in vref], "v(vout)": [0.67] * len(temperatures)})
-    write(folder, "front", "span.txt", {"v-sweep": [-10, 7, 24], "v(refe)": [0.11, 1.0, 1.78]})
+            "v(vtc)": [22 / 24 * v for v in vref], "v(vout)": [0.67] * len(temperatures),
+            **{k: v for k, v in held(vref).items() if k != "v(vref)"}})
+    write(folder, "front", "span.txt", {"v-sweep": [-30, 5, 40], "v(refe)": [0.11, 1.0, 1.78]})
     sources = [1.15, 1.2, 1.25]
     write(folder, "front", "vref.txt", {"v-sweep": sources, "v(refe)": [1.0 + VG_VREF * (s - 1.2) for s in sources],
-                                        "v(vref)": [s - 0.00227 for s in sources]})
+                                        **held([s - 0.00227 for s in sources])})
 
 
 SUMMER = {"gain_g": 0.99926, "gain_t": 1.3754, "gain_trim": 0.27752, "gain_tc": 0.25,
@@ -81,24 +90,24 @@ def summer_tables(folder, summer=SUMMER, bench_temperature=27.0):
     trims = [level(c, bench_temperature) for c in codes]
     write(folder, "summer", "tie_codes.txt", {
         "v-sweep": codes, "v(vout)": [summer_out(vcm, vcm, vcm, v, vtc, bench_temperature, summer) for v in trims],
-        "v(vtrim)": trims, "v(vcm)": [vcm] * 16, "v(vtc)": [vtc] * 16, "v(vref)": [vref] * 16})
+        "v(vtrim)": trims, "v(vcm)": [vcm] * 16, "v(vtc)": [vtc] * 16, **held([vref] * 16)})
     vgs = [0.9, 1.0, 1.1]
     trim = level(32, bench_temperature)
     write(folder, "summer", "gain_g.txt", {
         "v-sweep": vgs, "v(vout)": [summer_out(vcm, v, 0.62, trim, vtc, bench_temperature, summer) for v in vgs],
-        "v(vg)": vgs})
+        "v(vg)": vgs, **held([vref] * 3)})
     vts = [0.5, 0.58, 0.66]
     write(folder, "summer", "gain_t.txt", {
         "v-sweep": vts, "v(vout)": [summer_out(vcm, 1.0, v, trim, vtc, bench_temperature, summer) for v in vts],
-        "v(vt)": vts})
-    write(folder, "summer", "range.txt", {"v-sweep": [0.0, 1.8], "v(vout)": [1.66, 0.006]})
+        "v(vt)": vts, **held([vref] * 3)})
+    write(folder, "summer", "range.txt", {"v-sweep": [0.0, 1.8], "v(vout)": [1.66, 0.006], **held([vref] * 2)})
     temperatures = list(range(0, 66, 13))
     trims = [level(32, t) for t in temperatures]
     write(folder, "summer", "run_temp.txt", {
         "temp-sweep": temperatures,
         "v(vout)": [summer_out(vcm, 1.0, 0.62, v, vtc, t, summer) for v, t in zip(trims, temperatures)],
-        "v(vtrim)": trims, "v(vcm)": [vcm] * 6, "v(vtc)": [vtc] * 6, "v(vref)": [vref] * 6,
-        "v(vg)": [1.0] * 6, "v(vt)": [0.62] * 6})
+        "v(vtrim)": trims, "v(vcm)": [vcm] * 6, "v(vtc)": [vtc] * 6,
+        "v(vg)": [1.0] * 6, "v(vt)": [0.62] * 6, **held([vref] * 6)})
 
 
 def nine(values):
@@ -238,21 +247,44 @@ def test_summer_fit_fails_on_a_missing_column(tmp_path):
 
 
 def test_chain_levels_fail_on_a_missing_point_and_a_low_bias_ok(tmp_path):
-    class Supply(TableSetting):
-        vdd = 1.8
+    def point(vout=0.6, **changes):
+        columns = {"temp-sweep": [25], "v(vout)": [vout], **held([1.19773], prefix="v(xchain.")}
+        columns.update(changes)
+        return columns
 
     for ph in model.PH_POINTS:
         for t in model.TEMPERATURE_POINTS:
-            write(tmp_path, "chain", f"chain_ph{ph}_t{t}.txt",
-                  {"temp-sweep": [t], "v(vout)": [0.6], "v(xchain.bias_ok)": [1.8]})
-    setting = Supply(tmp_path)
+            write(tmp_path, "chain", f"chain_ph{ph}_t{t}.txt", point())
+    setting = TableSetting(tmp_path)
     assert len(model.chain_levels(setting, "chain", "chain")) == 9
-    write(tmp_path, "chain", "chain_ph7_t25.txt", {"temp-sweep": [25], "v(vout)": [0.6], "v(xchain.bias_ok)": [0.1]})
+    write(tmp_path, "chain", "chain_ph7_t25.txt", point(**{"v(xchain.bias_ok)": [0.1]}))
     with pytest.raises(measure.MeasureError):
         model.chain_levels(setting, "chain", "chain")
     os.remove(os.path.join(tmp_path, "chain", "chain_ph7_t25.txt"))
     with pytest.raises(measure.MeasureError):
         model.chain_levels(setting, "chain", "chain")
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_an_unsettled_cvcc_at_either_end_of_a_sweep_fails(tmp_path, first):
+    summer_tables(tmp_path)
+    path = os.path.join(tmp_path, "summer", "run_temp.txt")
+    table = measure.read_table(path)
+    index = 0 if first else -1
+    table["v(d)"][index] += 0.0851
+    write(tmp_path, "summer", "run_temp.txt", table)
+    with pytest.raises(measure.MeasureError):
+        model.fit_summer(TableSetting(tmp_path), 27.0)
+
+
+def test_bias_ok_above_the_supply_fails(tmp_path):
+    front_tables(tmp_path)
+    path = os.path.join(tmp_path, "front", "front_ph4.txt")
+    table = measure.read_table(path)
+    table["v(bias_ok)"][3] = 1.8096
+    write(tmp_path, "front", "front_ph4.txt", table)
+    with pytest.raises(measure.MeasureError):
+        model.fit_front_end(TableSetting(tmp_path))
 
 
 def test_points_missing_from_a_sweep_fail():
