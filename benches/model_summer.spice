@@ -8,12 +8,27 @@ Ren_source en_source en 50
 Xbias vdd 0 en vref bias_ok ib_src ib_gate ib_sum ib_cmp ie_pnp bias_gen
 Xladder vref 0 vsref vcm vdref vtc d ref_ladder
 
-* CVCC and pnp in place for the ladder's drain tap and bias_gen's outputs
+* CVCC and pnp in place for the ladder's drain tap and bias_gen's outputs, loaded as in the chain
+* by a second summer in run mode with its own trim DAC at mid code
 Vids d drain 0
 Xsensor drain refe s ph 0 isfet_site
 Xsrc vdd 0 ib_src vsref s s cvcc_src_amp
 Xgate vdd 0 ib_gate d vdref refe cvcc_gate_amp
-Xpnp ie_pnp vt_open 0 pnp_core
+Xpnp ie_pnp vt_chain 0 pnp_core
+Xtrim_chain vdd 0 vref vdd 0 0 0 0 vdd vtrim_chain trim_dac
+Xsum_chain vdd 0 ib_load vcm refe vt_chain vtrim_chain vtc 0 vout_chain summer
+Cload_chain vout_chain 0 2p
+Rload_chain vout_chain 0 1Meg
+
+* the load summer's bias: its own bias_gen and reference, each block's input diode on the rest
+Vref_load_source vref_load_source 0 1.2
+Rref_load_source vref_load_source vref_load 100
+Xbias_load vdd 0 en vref_load ok_load src_load gate_load ib_load cmp_load ie_load bias_gen
+XLS src_load src_load 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLGa gate_load gate_load 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLGb gate_load gate_load 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLC cmp_load cmp_load 0 0 sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLE ie_load ie_load 0 0 sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * code and trim DAC
 Vcode code 0 32

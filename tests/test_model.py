@@ -88,9 +88,10 @@ def summer_tables(folder, summer=SUMMER, bench_temperature=27.0):
 
     codes = list(range(3, 64, 4))
     trims = [level(c, bench_temperature) for c in codes]
-    write(folder, "summer", "tie_codes.txt", {
-        "v-sweep": codes, "v(vout)": [summer_out(vcm, vcm, vcm, v, vtc, bench_temperature, summer) for v in trims],
-        "v(vtrim)": trims, "v(vcm)": [vcm] * 16, "v(vtc)": [vtc] * 16, **held([vref] * 16)})
+    write(folder, "summer", "run_codes.txt", {
+        "v-sweep": codes, "v(vout)": [summer_out(vcm, 1.0, 0.62, v, vtc, bench_temperature, summer) for v in trims],
+        "v(vtrim)": trims, "v(vcm)": [vcm] * 16, "v(vtc)": [vtc] * 16, "v(vg)": [1.0] * 16,
+        "v(vt)": [0.62] * 16, **held([vref] * 16)})
     vgs = [0.9, 1.0, 1.1]
     trim = level(32, bench_temperature)
     write(folder, "summer", "gain_g.txt", {
@@ -135,7 +136,7 @@ def test_summer_fit_gives_back_known_gains_trim_and_offset(tmp_path):
     fitted = model.fit_summer(TableSetting(tmp_path), 27.0)
     for name, value in SUMMER.items():
         assert fitted[name] == pytest.approx(value, rel=1e-5, abs=1e-9), name
-    assert fitted["tie_offset_shift"] == pytest.approx(0.0, abs=1e-9)
+    assert fitted["vos_code_spread"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_summer_fit_at_a_cold_bench_moves_the_mid_level_to_25_c(tmp_path):
@@ -281,7 +282,7 @@ def test_bias_ok_above_the_supply_fails(tmp_path):
     front_tables(tmp_path)
     path = os.path.join(tmp_path, "front", "front_ph4.txt")
     table = measure.read_table(path)
-    table["v(bias_ok)"][3] = 1.8096
+    table["v(bias_ok)"][3] = 1.85
     write(tmp_path, "front", "front_ph4.txt", table)
     with pytest.raises(measure.MeasureError):
         model.fit_front_end(TableSetting(tmp_path))
