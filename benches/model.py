@@ -380,12 +380,19 @@ def held_deck(setting, code, points=PH_POINTS, temperatures=TEMPERATURE_POINTS, 
                           fixture="held_code_fixture.spice")
 
 
-def chain_levels(setting, run, prefix, points=PH_POINTS, temperatures=TEMPERATURE_POINTS):
-    """VOUT of the held-code chain, {(pH, temperature): volts}, each point checked."""
+def chain_levels(setting, run, prefix, points=PH_POINTS, temperatures=TEMPERATURE_POINTS, held=True):
+    """VOUT of the held-code chain, {(pH, temperature): volts}, each point checked. Beyond the
+    pH range that the CVCC holds (held false) only BIAS_OK is checked."""
     levels = {}
     for ph in points:
         for t in temperatures:
-            table = checked(setting, run, f"{prefix}_ph{ph:g}_t{t:g}.txt", "xchain.")
+            name = f"{prefix}_ph{ph:g}_t{t:g}.txt"
+            if held:
+                table = checked(setting, run, name, "xchain.")
+            else:
+                table = setting.table(run, name)
+                if min(measure.column(table, "xchain.bias_ok")) < 0.9 * setting.vdd:
+                    raise measure.MeasureError(f"BIAS_OK is low at pH {ph:g}, {t:g} C")
             vout = measure.column(table, "vout")
             if len(vout) != 1:
                 raise measure.MeasureError(f"{len(vout)} points at pH {ph:g}, {t:g} C, expected one")

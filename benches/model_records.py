@@ -103,7 +103,7 @@ def body(setting):
         print(f"ph_low_t{t} = {first:.3f}")
         print(f"ph_high_t{t} = {last:.3f}")
 
-    chain = model.chain_levels(setting, "checks", "check", points=checks, temperatures=[25])
+    chain = model.chain_levels(setting, "checks", "check", points=checks, temperatures=[25], held=False)
     lines += ["", "| Check at 25 C, pH | Transistors (V) | Model (V) | Difference (mV) |", "|---|---|---|---|"]
     for index, ph in enumerate(checks):
         predicted = chain_run.figure(logs["ph_t25"], f"check{index}_v")

@@ -166,3 +166,22 @@ In attempt 2 the gate mirror's pole (0.75 pF of gate area against 6.5 uS) moved 
 three times the gate loop's crossover, and took 8 degrees. A larger source Miller capacitor
 (3.2 pF) gave back no margin. Attempt 4 is kept. It meets the 0.495 to 0.505 V row on every seed,
 but a spread inside +-2.5 mV would need a sigma near 0.6 mV with the -1.1 mV that stays.
+
+## Unsettled CVCC in the model bench's summer deck
+The first model bench at ss_cold read 1.39 mV against the transistors, with the error running from
+-1.1 mV at 0 C to +1.1 mV at 65 C at every pH. The summer's offset drift comes from a temperature
+sweep of the summer's own deck, and its first two points (0 and 13 C) had landed on a transient
+operating point after source stepping failed: the ISFET's drain sat at 0.985 V instead of 0.898 V,
+VCM was 0.57 mV low and BIAS_OK read above the supply. Gmin stepping settled every point but took
+the deck from 40 s to 10 minutes, and more Newton iterations, a tighter reltol or KLU did not help.
+
+In that deck the summer under test takes V_G and V_T from sources, so REFE and VT had lost their
+load. A second summer in run mode, with its own bias_gen and trim DAC at mid code, now loads the
+CVCC and the pnp as in the chain, and the temperature sweep settles with source stepping alone. A
+code sweep in tie (comparator enabled) still left the CVCC 12 to 18 mV off its Vds at a few codes,
+so the trim levels come from a code sweep in run mode, where every code settles. The model bench
+checks every transistor point it reads (Vds within 5 mV of 5/12 of VREF, BIAS_OK between 0.9 VDD
+and VDD + 20 mV) and fails on any that is off. The output-range run is the one exception, because
+its V_G source at 0 V leaves the CVCC 12.5 mV off at ss_cold while the summer's output end does
+not depend on it. With these changes ss_cold reads 0.17 mV (`signoff sim signoff/lugtec.toml model
+--corner ss_cold`).
