@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the
 plan and hunted for faults they could show by hand calculation. A second reading of the plan raised
 two more cases (S1 and S2), and the change made for them was itself reviewed the same way (S3 to S10).
-A reading of the first whole chain raised R10 to R13, and the plan for the drawn core raised P1, P2
-and P5.
+A reading of the first whole chain raised R10 to R13, and the plan for the drawn core and the model
+raised P1 to P5.
 Each case below is kept with its fix and the bench or run that covers it. "Open" means the case is
 still listed in ``signoff/pending``.
 
@@ -208,6 +208,30 @@ still listed in ``signoff/pending``.
        would fail on Rt (+3.5%) and Rtrim (+10%).
      - Each string is drawn with the schematic's own unit lengths.
      - lvs of ``signoff/summer.toml``.
+   * - P3
+     - medium
+     - A model record from pH 0 to 14 would run where the gate amplifier's output clips (0.82 to
+       1.25 V in the plan), so the model would show a linear output where the transistors do not.
+     - The model carries the span of the CVCC as vg_min and vg_max, fitted at each corner from a
+       wide pH sweep of the transistor front end, and the output stage's range as vout_min and
+       vout_max. The record covers the pH range that the CVCC holds and checks one transistor point
+       beyond each end with the code held. The built gate amplifier swings from about 0.02 to
+       1.78 V, so at tt and 25 C the CVCC holds pH -11.9 to 22.1, and the output's own floor, not the
+       gate amplifier, ends the range at the top. The model is within 0.83 mV of the transistors at
+       pH -12.86 and 0.10 mV at pH 23.10.
+     - ``make model-records`` (README, Records outside CI); ``model`` at every corner.
+   * - P4
+     - medium
+     - The model bench's error is the worst of nine points. Tests of a known answer, a swapped sign
+       and a missing input pass code that keeps the first point, the last one or a signed maximum.
+     - The worst-error code is tested with unequal errors in both orders, the largest error first,
+       last and in the middle, a model below the chain, and a missing, garbled or NaN input. On copies
+       of the bench, a signed error fails four of these tests, and keeping the first or the last
+       point fails six.
+     - tests/test_model.py: test_worst_error_is_the_largest_magnitude_wherever_it_stands,
+       test_worst_error_picks_the_largest_of_unequal_positive_errors,
+       test_worst_error_counts_a_model_below_the_chain, test_worst_error_fails_on_a_missing_model_point,
+       test_worst_error_fails_on_no_points_and_on_nan, and the fit tests beside them.
    * - P5
      - medium
      - pnp_dc loaded VT with an ideal resistor into an ideal 0.75 V source.

@@ -9,46 +9,51 @@ module lugtec_chain(vdd, vss, vref, ph, tie, cmp_en, d0, d1, d2, d3, d4, d5, vou
     output vout, cmp;
     electrical vdd, vss, vref, ph, tie, cmp_en, d0, d1, d2, d3, d4, d5, vout, cmp;
 
+    // The defaults are the model bench's fit at tt (signoff sim signoff/lugtec.toml model --corner tt
+    // on 7db9811), so the logic bench and the calibration record see the typical chain.
+
     // reference ladder taps, as fractions of VREF
     parameter real f_cm = 0.625;                        // VCM, 15 of 24 units
     parameter real f_tc = 0.91667;                      // VTC, 22 of 24 units
-    parameter real vref_nom = 1.2;                      // VREF at which the fitted levels hold (V)
+    parameter real vref_nom = 1.19773;                      // VREF at which the fitted levels hold (V)
     // current that the chain draws from VREF, ladder, trim string and bias_gen
-    parameter real i_vref = 22.7e-6;                    // at 25 C (A)
-    parameter real i_vref_tc = 0.0;                     // (A/C)
+    parameter real i_vref = 2.27292e-05;                    // at 25 C (A)
+    parameter real i_vref_tc = -1.11321e-08;                     // (A/C)
 
     // CVCC gate voltage V_G (REFE) at the held Vds and Ids
-    parameter real vg_7 = 1.0;                          // at pH 7, 25 C (V)
-    parameter real vg_tc = 1.420e-3;                    // (V/C)
-    parameter real vg_tc2 = 0.0;                        // (V/C2)
-    parameter real vg_slope = 52.0e-3;                  // at 298.15 K (V/pH)
-    parameter real vg_vref = 0.3333;                    // dV_G/dVREF, the source follows VSREF
+    parameter real vg_7 = 0.997057;                          // at pH 7, 25 C (V)
+    parameter real vg_tc = 0.00142469;                    // (V/C)
+    parameter real vg_tc2 = -4.41232e-07;                        // (V/C2)
+    parameter real vg_slope = 0.0520253;                  // at 298.15 K (V/pH)
+    parameter real vg_vref = 0.41313;                    // dV_G/dVREF, the source follows VSREF
     // gate amplifier output span: V_G stops here however far the pH goes
-    parameter real vg_min = 0.82;
-    parameter real vg_max = 1.25;
+    parameter real vg_min = 0.0156544;
+    parameter real vg_max = 1.78267;
 
     // pnp divider, V_T at the VT pin with the summer in run mode
-    parameter real vt_25 = 0.58;                        // (V)
-    parameter real vt_tc = -1.03e-3;                    // (V/C)
-    parameter real vt_tc2 = 0.0;                        // (V/C2)
+    parameter real vt_25 = 0.620782;                        // (V)
+    parameter real vt_tc = -0.00102237;                    // (V/C)
+    parameter real vt_tc2 = -3.97875e-07;                        // (V/C2)
 
     // summer path gains (Rf over each input's resistance) and output offset
-    parameter real gain_g = 1.0;                        // REFE through Ri
-    parameter real gain_t = 1.38;                       // VT pin through Rt
-    parameter real gain_trim = 0.25;                    // VTRIM through Rtrim and the tap resistance
+    parameter real gain_g = 0.999257;                        // REFE through Ri
+    parameter real gain_t = 1.37502;                       // VT pin through Rt
+    parameter real gain_trim = 0.277417;                    // VTRIM through Rtrim and the tap resistance
     parameter real gain_tc = 0.25;                      // VTC through Rtc
-    parameter real vos_sum = 0.0;                       // output offset, the same in run and tie (V)
-    parameter real vos_tc = 0.0;                        // its drift from 25 C (V/C)
-    parameter real vos_tc2 = 0.0;                       // (V/C2)
-    parameter real vout_min = 0.15;                     // output stage range (V)
-    parameter real vout_max = 1.6;
-    parameter real tau_out = 0.5e-6 from (0:inf);       // closed-loop settling (s)
+    parameter real vos_sum = -0.000558655;                       // output offset, the same in run and tie (V)
+    parameter real vos_tc = -4.8666e-06;                        // its drift from 25 C (V/C)
+    parameter real vos_tc2 = 6.60369e-08;                       // (V/C2)
+    parameter real vout_min = 0.00575886;                     // output stage range (V)
+    parameter real vout_max = 1.6583;
+    // Closed-loop settling, slower than the 0.18 us of the transistor chain (887 kHz output
+    // bandwidth at tt, make datasheet), so the logic bench sees a slow chain.
+    parameter real tau_out = 0.5e-6 from (0:inf);       // (s)
 
     // trim DAC level seen by the summer, as a fraction of VREF: mid code, step and bow
-    parameter real trim_mid = 0.33333;
-    parameter real trim_step = 2.5e-3;
-    parameter real trim_bow = 0.0;
-    parameter real trim_tc = 0.0;                       // drift of every level from 25 C (1/C)
+    parameter real trim_mid = 0.361145;
+    parameter real trim_step = 0.00224654;
+    parameter real trim_bow = -1.25754e-06;
+    parameter real trim_tc = 1.07917e-05;                       // drift of every level from 25 C (1/C)
 
     // comparator: VOUT against VCM
     parameter real vos_cmp = 0.0;                       // input offset (V)
