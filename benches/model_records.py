@@ -10,6 +10,8 @@ import model  # noqa: E402
 import tc  # noqa: E402
 
 RECORD = os.path.join(chain_run.ROOT, "build", "model_records.md")
+# the datasheet's drift plot reads this
+DRIFT_RECORD = os.path.join(chain_run.ROOT, "build", "records", "model_drift.csv")
 SPAN_TEMPERATURES = [0, 25, 65]
 PH_STEP = 0.25
 # transistor check points this far beyond each end of the held pH range, at 25 C
@@ -140,7 +142,20 @@ def body(setting):
     os.makedirs(os.path.dirname(RECORD), exist_ok=True)
     with open(RECORD, "w") as handle:
         handle.write("\n".join(lines) + "\n")
+    write_drift(DRIFT_RECORD, curves)
     print(f"trim_code = {code}")
+
+
+def write_drift(path, curves):
+    """VOUT against temperature at pH 4, 7 and 10 as CSV; the sweeps must share their points."""
+    temperature = curves[4][0]
+    if any(len(curves[ph][0]) != len(temperature) for ph in (7, 10)):
+        raise measure.MeasureError("the drift sweeps at pH 4, 7 and 10 differ in length")
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write("temp_c,vout_ph4_v,vout_ph7_v,vout_ph10_v\n")
+        for index, t in enumerate(temperature):
+            handle.write(f"{t:g}," + ",".join(f"{curves[ph][1][index]:.6f}" for ph in (4, 7, 10)) + "\n")
 
 
 if __name__ == "__main__":

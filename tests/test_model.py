@@ -306,3 +306,21 @@ def test_model_deck_fails_without_every_parameter():
 def test_code_outside_six_bits_fails():
     with pytest.raises(measure.MeasureError):
         model.code_bits(64, 1.8)
+
+
+def test_drift_record_writes_one_row_a_temperature(tmp_path):
+    import model_records
+    curves = {4: ([0.0, 1.0], [0.82, 0.8205]), 7: ([0.0, 1.0], [0.67, 0.67]),
+              10: ([0.0, 1.0], [0.53, 0.5295])}
+    path = tmp_path / "records" / "model_drift.csv"
+    model_records.write_drift(str(path), curves)
+    assert path.read_text().splitlines() == ["temp_c,vout_ph4_v,vout_ph7_v,vout_ph10_v",
+                                             "0,0.820000,0.670000,0.530000",
+                                             "1,0.820500,0.670000,0.529500"]
+
+
+def test_drift_record_fails_on_sweeps_of_unequal_length(tmp_path):
+    import model_records
+    curves = {4: ([0.0, 1.0], [0.82, 0.8205]), 7: ([0.0], [0.67]), 10: ([0.0, 1.0], [0.53, 0.5295])}
+    with pytest.raises(measure.MeasureError):
+        model_records.write_drift(str(tmp_path / "drift.csv"), curves)

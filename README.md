@@ -67,7 +67,9 @@ inside the drawn cell, since its route between the blocks is not drawn. Mismatch
 | BIAS_OK supply threshold, slow ramp (bias_monitor, own row) | 1.50 to 1.58 V | 1.549 (ss_cold) | 1.548 to 1.549 |
 | BIAS_OK in a forced collapse of the bias (bias_start, own row) | 0.1 V | 0.0031 (ss_cold) | 0.0012 to 0.0031 |
 | pnp emitter current over divider and load current (pnp_dc, own row) | at least 5 | 7.59 (ss_cold) | 7.59 to 9.27 |
-| Chain model against transistors (model) | 2 mV | not built yet | |
+| Chain model against transistors, 9 points (model) | 2 mV | 0.1815 (tt, pH 10, 0 C) | 0.0585 to 0.1815 |
+| Uncorrected TC at pH 4, chain model (model, printed) | | 0.53254 (ss_cold) | 0.49071 to 0.53254 mV/C |
+| Uncorrected TC at pH 10, chain model (model, printed) | | 0.55555 (ff_hot) | 0.51243 to 0.55555 mV/C |
 | SAR logic against the chain model, 142 cases (sar_bench) | 0 failures | 0 | |
 | SAR outputs unknown after reset, Icarus (sar_reset) | 0 | 0 | |
 | SAR logic on the stock sky130hd flow, routing and DRC (flow) | 0 violations | 0 | |
@@ -106,10 +108,32 @@ the schematic's unit lengths. The summing node carries 27.6 fF of extracted wiri
 about 3 degrees of phase margin against the schematic. The trim DAC and the other blocks stay
 schematic. The layout fault (one divider unit wired into R1 instead of R2) is caught by LVS.
 
+### Chain model
+
+models/lugtec_chain.va is the analog chain as its equations, for OpenVAF. V_G is a quadratic in
+temperature plus the Nernst term 52 mV/pH x T/298 K and a share of any VREF change, held between
+the CVCC's own limits. V_T is a quadratic in temperature. The summer gives VOUT = VCM + sum of
+gain x (VCM - input) over REFE, VT, VTRIM and VTC plus its offset, and in tie the two sensor paths
+come from VCM and add nothing. The trim level is a quadratic in the code with a small drift, and
+the output stays inside the output stage's range. A continuous comparator against VCM drives the
+logic's bench.
+
+The model bench (`benches/model.py`) fits these parameters at its corner from three block decks
+that place the cells themselves: the CVCC with the ISFET, pnp_core and the summer as its load
+(V_G and V_T at pH 4, 7 and 10 from 0 to 65 C, a wide pH sweep for the CVCC's span, a VREF step);
+the summer with its trim DAC, the ladder and bias_gen, its inputs driven behind their source
+resistances (path gains, offset and its drift, the trim level at 16 codes, the output range); and
+one calibrated start-up of the whole chain for the trim code. It then holds that code in the
+transistor chain (readout_core) and in the model at pH 4, 7 and 10 at 0, 25 and 65 C and prints the
+largest difference as err_mv, with the model's uncorrected box TC at pH 4 and 10 and every fitted
+parameter. The planted fault wires the summer's VTC pin to the VDREF tap in readout_core, a slip
+that none of the block decks can see; at tt it moves err_mv from 0.18 to 49.0 mV with the code
+stuck at 63 (model bench on a patched copy, commit 7db9811).
+
 ### SAR logic
 
 sar_cal is simulated in ngspice through d_cosim and Verilator against the Verilog-A chain model at
-its default parameters. The bench drives a 1 MHz clock, en and bias_ok through adc bridges (mid-supply
+its default parameters, which are the model bench's fit at tt. The bench drives a 1 MHz clock, en and bias_ok through adc bridges (mid-supply
 threshold, 2 ns delay) and the logic drives tie, cmp_en and the six code lines through dac bridges
 (5 ns edges). d_cosim keeps one copy of the logic per process, so each case is an ngspice run of its
 own, two at a time. The bench compiles the chain model and the logic into its own run folder from
@@ -125,7 +149,7 @@ the tree that it runs in, so a planted fault in rtl/sar_cal.sv reaches it.
 | en dropped in the second trial, and en dropped in the settling cycles and raised again | 2 | the same |
 
 The expected code comes from the model's own operating point in tie at each of the 64 codes, at the
-case's vos_sum. The trim range is -24.00 to +23.25 mV of vos_sum, at 0.75 mV a code. Every search
+case's vos_sum. With the model's defaults (the model bench's fit at tt) the trim range covers vos_sum from -24.68 to +22.46 mV, at 0.75 mV a code (`make calibration-record` on 1d5688a). Every search
 is checked on each rising clock edge after the later of en and bias_ok:
 
 | Edges after release | tie, cmp_en | done | code |
@@ -171,13 +195,22 @@ These runs take minutes of CPU each, so they are make targets whose results are 
   curves), then its plots. The figures and plots are in the Lugtec datasheet. The plot
   script needs matplotlib.
 
-- `make calibration-record` (commit d10a8c6, 1 min 46 s of wall time on two runs at a time): the SAR
-  in d_cosim against the chain model over 1000 draws (seed 20261) of vos_sum (sigma 3 mV) and
-  vos_cmp (sigma 0.44 mV). The residual output offset after calibration, VOUT - VCM in tie at the
-  final code, has a mean of +0.355 mV, a sigma of 0.511 mV and a worst of +1.997 mV. No draw is
-  outside +-3 mV or outside the trim range. 31 draws end one code away from the DC table's answer,
-  each within 0.11 mV of the comparator's threshold (Design notes, "SAR decisions close to a code
-  boundary").
+- `make model-records` (commit 1d5688a, tt, code 31 held): the model over the pH range that
+  the CVCC holds, which runs from pH -11.86 to 22.10 at 25 C (-12.84 to 24.24 at 0 C, -10.59 to
+  19.36 at 65 C). The built gate amplifier swings from about 0.02 to 1.78 V, so the output stage's
+  own range ends the span. One transistor point beyond each end at 25 C agrees with the model within
+  0.83 mV (pH -12.86) and 0.10 mV (pH 23.10). From 0 to 65 C in 1 C steps, the box TC is 0.5145,
+  0.0217 and 0.5316 mV/C at pH 4, 7 and 10, the slope runs from 47.626 to 58.959 mV/pH (51.985 at
+  25 C), and pH 7 sits at most 0.001 mV off the line through pH 4 and 10. The table is written to
+  build/model_records.md and the drift curves to build/records/model_drift.csv.
+- `make calibration-record` (commit 1d5688a, about 2 min of wall time with two runs at a time): the SAR
+  in d_cosim against the chain model, with its defaults from the model bench's fit at tt, over 1000
+  draws (seed 20261) of vos_sum (sigma 3 mV) and vos_cmp (sigma 0.44 mV). The trim range covers
+  vos_sum from -24.68 to +22.46 mV. The residual output offset after calibration, VOUT - VCM in tie
+  at the final code, has a mean of +0.364 mV, a sigma of 0.495 mV and a worst of +1.809 mV. No draw
+  is outside +-3 mV or outside the trim range. 37 draws end one code away from the DC table's
+  answer, each within 0.09 mV of the comparator's threshold (Design notes, "SAR decisions close to
+  a code boundary").
 
 VREF draws 22.7 uA at tt besides the supply current (idd bench). The trim codes found at 26 C
 were 31 at tt, 30 at ss_cold and 32 at ff_hot. The ISFET model's temperature term is tc_vth =

@@ -191,8 +191,9 @@ The chain model's output settles with a 0.5 us time constant, and the logic read
 either side of each code boundary (`python3 benches/sar_bench.py` with BOUNDARY_MARGIN = 0.04e-3),
 14 of the 141 cases ended one code away from the DC table, every one at a boundary of a multiple of
 four codes. This is the chain's settling and not a fault of the logic, so the boundary cases sit
-0.3 mV either side and all pass. In `make calibration-record`, 31 of the 1000 draws end one code away
-from the DC table, each with its tie output within 0.11 mV of the comparator's threshold.
+0.3 mV either side and all pass. These runs used the model's first defaults. With the defaults
+from the tt fit, 37 of the 1000 draws of `make calibration-record` (1d5688a) end one code away from
+the DC table, each with its tie output within 0.09 mV of the comparator's threshold.
 
 ## Noise analysis with a save list
 The first output-noise deck of the datasheet bench kept only v(vout) and BIAS_OK with `save`, as
