@@ -36,7 +36,7 @@ reads +52 mV/pH.
 ## Results
 
 The figures below come from the `signoff run` of each configuration that `.ci/run` made in a clean
-clone of commit 3e4a20a (whose worst figures are those of the run of 34aea88), over the three corners (tt 1.8 V 27 C; ss_cold ss 1.62 V 0 C, resistors and
+clone of commit 882f72c (every transistor figure equal to that of the runs of 3e4a20a and 34aea88), over the three corners (tt 1.8 V 27 C; ss_cold ss 1.62 V 0 C, resistors and
 capacitors high; ff_hot ff 1.98 V 65 C, low). pnp_core and the summer are simulated from their
 extracted layouts (capacitance only) in every bench of the chain. The other blocks are
 transistor-level schematics with junction areas and 20 fF of estimated wiring on each net between
@@ -76,9 +76,10 @@ inside the drawn cell, since its route between the blocks is not drawn. Mismatch
 | SAR setup slack, slow and fast Liberty, 5% derate (flow) | 0 ns | 797.28 (slow) | |
 | SAR hold slack, slow and fast Liberty, 5% derate (flow) | 0 ns | 0.099 (fast) | |
 
-The five SAR rows come from `signoff sim signoff/lugtec.toml sar_bench` (and `sar_reset`, `flow`)
-`--corner tt` on commit 3a42404, outside the clean-clone run. They are logic rows, so they are
-measured once.
+The five SAR rows are logic rows, measured once. The same run caught the four planted faults: a
+tenth of the gate amplifier's Miller capacitor (pm_gate, -38.2 deg at ff_hot), the summer's VTC pin
+on the VDREF tap (model_err, 48.8 to 49.6 mV), one divider unit of the drawn pnp_core wired into R1
+(LVS), and each trial's bit kept on the inverted comparator answer (sar_bench, 141 failures).
 
 The CVCC offset spread is -4.51 to +0.71 mV over the 20 seeds, with a nominal -1.14 mV of which
 about 0.95 mV is the drop of the 22.7 uA VREF current in the bench's 100 ohm source. A spread
@@ -223,9 +224,11 @@ signoff/lugtec.toml cvcc_dc --corner tt`), and the term was not set again.
 Each bench once at tt with no mismatch, one after another (`make cpu-times` on commit 80bcd86, user
 plus system time of the sign-off command and its ngspice runs, each ngspice on one thread). The
 block benches now carry their real neighbours, so they cost several times what they did with
-stand-ins. In a clean clone of 3e4a20a on 8 cores with nothing else running, `.ci/run` took 8.0 min
-of wall time, of which the chain's specification check took 426 s (the run of 34aea88 took 23.5 min
-while other simulations shared the cores).
+stand-ins. In a clean clone of 882f72c on 8 cores, `.ci/run` took 18.7 min of wall time, of which
+the chain's specification check took 679 s and its three faults 392 s (the same run of 3e4a20a,
+before the model, logic and flow benches, took 8.0 min). The model bench takes 2 to 4 min of wall
+time at each corner with two runs at a time, sar_bench about 25 s and the flow about 85 s (`signoff
+sim` on one bench at tt); they are not in the table below, which predates them.
 
 | Bench | CPU (s) | Simulations |
 |---|---|---|
@@ -257,14 +260,18 @@ after calibration (tc):
 
     make chain
 
-The tests (measurements, and the SAR logic in ngspice against a comparator model):
+The tests (measurements, the model's fits and error, the SAR checks and reset test, the flow's
+report reading, the datasheet plots, and the SAR logic in ngspice against a comparator model):
 
     make test
 
 `make signoff` runs the whole sign-off: the chain (signoff/lugtec.toml) and the two drawn cells
 (signoff/pnp_core.toml, signoff/summer.toml). Rows not met and parts not built yet are listed in
 `signoff/pending`, with their reasons. `make layout` draws the two cells into build/layout, and
-`make layout-pictures` renders the pictures in doc/.
+`make layout-pictures` renders the pictures in doc/. The records that are too long for CI are make
+targets (Records outside CI): `model-records`, `calibration-record`, `datasheet` (with
+`MODEL_DRIFT=build/records/model_drift.csv` for the model's drift curves), `tc-mismatch`,
+`crossings` and `slow-ramp`.
 
 ## Layout of the repository
 
@@ -273,7 +280,7 @@ The tests (measurements, and the SAR logic in ngspice against a comparator model
 | cells | one SPICE subcircuit a block |
 | levels | readout_core and lugtec_top, the ISFET site and the SAR link, included by the benches |
 | layout | the Magic scripts of pnp_core and the summer |
-| models | the ISFET bench model (Verilog-A) |
+| models | the ISFET bench model and the chain model (Verilog-A) |
 | rtl | sar_cal and its d_cosim wrapper |
 | flow | the stock flow's settings for sar_cal: config.mk, the SDC, its hooks and the OpenSTA script |
 | benches | ngspice decks, the command benches and the measurement code |

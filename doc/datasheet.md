@@ -76,7 +76,8 @@ The output falls with pH by the Nernst slope of 52 mV/pH x T/298 K. At pH 7 the 
 10 the slope's own temperature term is not cancelled, so the output moves about +0.52 mV/C at pH 4
 and -0.53 mV/C at pH 10 on transistors (held-code drift below). We expect the system to remove it
 with a slope correction that knows the temperature. The chain model's own figure of this
-uncorrected TC (model_tc_ph4, model_tc_ph10) is not yet run.
+uncorrected TC is 0.49 to 0.53 mV/C at pH 4 and 0.51 to 0.56 mV/C at pH 10 over the corners
+(model_tc_ph4, model_tc_ph10 below).
 
 For example, at pH 4 with the code held, VOUT reads 0.832 V at 25 C and 0.843 V at 45 C (tt).
 Read as pH with the 25 C slope of 52.0 mV/pH, the 45 C reading is 3.80, and with the slope
@@ -86,12 +87,11 @@ corrected to 55.5 mV/pH for 45 C it is 4.00.
 
 Every row of the specification and the project's own rows. Least and greatest are over the three
 corners (tt; ss_cold, ss at 1.62 V and 0 C with resistors and capacitors high; ff_hot, ff at 1.98
-V and 65 C, low) from the clean-clone CI run of commit 3e4a20a (Lugtec overview, "Results").
-Mismatch rows give the least and greatest over 20 fixed seeds at tt. Typical is tt from
-`signoff sim signoff/lugtec.toml BENCHES --corner tt --samples 0` on commit 568c3b6, with no
-mismatch, unless the overview gives the tt figure. The cells, levels and chain benches of 568c3b6
-differ from those of 3e4a20a only in comments and in a rewrite of the summer's layout script that
-computes the same gate contact positions.
+V and 65 C, low) from the clean-clone CI run of commit 882f72c (Lugtec overview, "Results"), whose
+transistor figures equal those of the earlier run of 3e4a20a. Mismatch rows give the least and
+greatest over 20 fixed seeds at tt. Typical is tt from that run where it has a tt figure without
+mismatch, and otherwise from `signoff sim signoff/lugtec.toml BENCHES --corner tt --samples 0` on
+commit 568c3b6, whose cells, levels, layout scripts and chain decks are those of 882f72c.
 
 "Transistors" means the schematic blocks with pnp_core and the summer simulated from their
 extracted layouts (capacitance only), which is how every chain and block bench holds them.
@@ -116,21 +116,24 @@ extracted layouts (capacitance only), which is how every chain and block bench h
 | Whole chain slope at 25 C, every corner (function_corners) | 51.48 to 52.52 | 51.944 | 51.987 | 51.992 | mV/pH | transistors and SAR logic |
 | Supply current after calibration (idd) | at most 250 | | 73.5 | | uA | transistors and SAR logic |
 | Supply current, stretch (idd_stretch) | at most 125 | | 73.5 | | uA | transistors and SAR logic |
-| Chain model against transistors (model_err) | at most 2 | not yet run | | | mV | model |
-| Uncorrected TC at pH 4 (model_tc_ph4) | printed | not yet run | | | mV/C | model |
-| Uncorrected TC at pH 10 (model_tc_ph10) | printed | not yet run | | | mV/C | model |
-| SAR bench failures (logic_bench) | 0 | not yet run | | | count | logic |
-| SAR reset test, unknown outputs (logic_reset) | 0 | not yet run | | | count | logic |
-| Flow routing and DRC violations (flow_violations) | 0 | not yet run | | | count | logic |
-| Flow setup slack, slow and fast, 5% derate (flow_setup_slack) | at least 0 | not yet run | | | ns | logic |
-| Flow hold slack, slow and fast, 5% derate (flow_hold_slack) | at least 0 | not yet run | | | ns | logic |
+| Chain model against transistors, 9 points (model_err) | at most 2 | 0.0585 | 0.1815 | 0.1815 | mV | model and transistors |
+| Uncorrected TC at pH 4 (model_tc_ph4) | printed | 0.49071 | 0.51448 | 0.53254 | mV/C | model |
+| Uncorrected TC at pH 10 (model_tc_ph10) | printed | 0.51243 | 0.53165 | 0.55555 | mV/C | model |
+| SAR bench failures, 142 cases (logic_bench) | 0 | | 0 | | count | logic and model |
+| SAR reset test, unknown outputs (logic_reset) | 0 | | 0 | | count | logic |
+| Flow routing and DRC violations (flow_violations) | 0 | | 0 | | count | logic |
+| Flow setup slack, slow and fast, 5% derate (flow_setup_slack) | at least 0 | | 797.28 | | ns | logic |
+| Flow hold slack, slow and fast, 5% derate (flow_hold_slack) | at least 0 | | 0.0989 | | ns | logic |
 | BIAS_OK supply threshold, slow ramp (bias_ok_vdd) | 1.50 to 1.58 | 1.548 | 1.548 | 1.549 | V | transistors |
 | ISFET Vds, 20 seeds (vds_mismatch) | 0.495 to 0.505 | 0.49547 | 0.49884 | 0.50073 | V | transistors |
 | pnp emitter current over divider and load current (ie_rule) | at least 5 | 7.59 | 8.26 | 9.27 | x | transistors |
 | BIAS_OK after a forced bias collapse (bias_ok_collapse) | at most 0.1 | 0.0012 | 0.0024 | 0.0031 | V | transistors |
 
-The rows of the chain model, the SAR bench and reset test and the flow stand in signoff/pending
-until their benches are run.
+The logic rows are measured once: the SAR bench and the reset test at no corner, and the flow
+script at the standard cells' slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, where
+setup is worst at slow and hold at fast. The model rows compare the chain model, fitted at each
+corner from that corner's block benches, with the transistor chain at the trim code that one
+calibrated start-up found there (31, 30 and 31).
 
 ## Further figures
 
@@ -186,8 +189,8 @@ solver, because KLU breaks `.noise`.
 
 | Cell | Area | Run |
 |---|---|---|
-| pnp_core | 11,600 um2 | `signoff run signoff/pnp_core.toml` in the clean-clone CI run of 3e4a20a |
-| summer | 23,442 um2 | `signoff run signoff/summer.toml` in the clean-clone CI run of 3e4a20a |
+| pnp_core | 11,600 um2 | `signoff run signoff/pnp_core.toml` in the clean-clone CI run of 882f72c |
+| summer | 23,442 um2 | `signoff run signoff/summer.toml` in the clean-clone CI run of 882f72c |
 
 ![pnp_core layout](pnp_core_layout.png)
 
@@ -205,9 +208,11 @@ Output against pH at 0, 25 and 65 C with the code held (tt):
 
 ![Output against pH](ds_vout_ph.png)
 
-Output drift against temperature at pH 4, 7 and 10 with the code held, relative to 25 C (tt).
-Given the chain model's drift record (`make datasheet MODEL_DRIFT=build/records/model_drift.csv`),
-the script draws the model's curves beside these. That record is not yet made.
+Output drift against temperature at pH 4, 7 and 10 with the code held, relative to 25 C (tt), with
+the chain model's curves from `make model-records` on commit 1d5688a (code 31, 1 C steps) drawn
+dashed beside them (`python3 scripts/datasheet_plots.py build/signoff/datasheet doc --model-drift
+build/records/model_drift.csv`). The model's uncorrected box TC there is 0.5145 mV/C at pH 4 and
+0.5316 mV/C at pH 10.
 
 ![Output drift](ds_drift.png)
 
