@@ -413,7 +413,9 @@ def model_levels(setting, run, prefix, points=PH_POINTS, sweep_range=MODEL_SWEEP
 def fit(setting):
     """Every model parameter from the block runs of this corner."""
     parameters = fit_front_end(setting)
-    parameters.update(fit_summer(setting, float(os.environ.get("SIGNOFF_TEMP", "27"))))
+    if "SIGNOFF_TEMP" not in os.environ:
+        raise measure.MeasureError("SIGNOFF_TEMP is not set")
+    parameters.update(fit_summer(setting, float(os.environ["SIGNOFF_TEMP"])))
     return parameters
 
 
@@ -458,6 +460,7 @@ def body(setting):
     print(f"trim_code = {code}")
     for name, value in parameters.items():
         print(f"{name} = {value:.6g}")
+
 
 if __name__ == "__main__":
     sys.exit(chain_run.main("model", body))

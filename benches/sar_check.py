@@ -90,6 +90,17 @@ class Run:
 IDLE = {"tie": 0, "cmp_en": 0, "done": 0, "code": MID_CODE}
 
 
+def trial_code(code, number):
+    """The code on the lines after rising edge `number` of a trial, for a search that ends at
+    `code`: the bits decided so far and the bit under trial. Each trial spans two edges, and the
+    decision of the last one lands on edge 22."""
+    if not RESET_EDGES + SETTLE_EDGES < number < DONE_EDGE:
+        raise MeasureError(f"edge {number} is not in a trial")
+    decided = (number - RESET_EDGES - SETTLE_EDGES) // 2
+    kept = code >> (6 - decided) << (6 - decided)
+    return kept | (1 << (5 - decided)) if decided < 6 else kept
+
+
 def _compare(state, wanted, t, problems):
     for name, value in wanted.items():
         if state[name] != value:
@@ -109,7 +120,7 @@ def check_search(run, release, end, code):
         elif number <= RESET_EDGES + SETTLE_EDGES:
             wanted = {"tie": 1, "cmp_en": 1, "done": 0, "code": MID_CODE}
         elif number < DONE_EDGE:
-            wanted = {"tie": 1, "cmp_en": 1, "done": 0}
+            wanted = {"tie": 1, "cmp_en": 1, "done": 0, "code": trial_code(code, number)}
         else:
             wanted = {"tie": 0, "cmp_en": 0, "done": 1, "code": code}
         _compare(run.state(probe), wanted, probe, problems)

@@ -57,6 +57,8 @@ def ngspice(folder, text, tools):
     output = open(log_path).read()
     if result.returncode != 0 or re.search(r"^\s*Error", output, re.M):
         raise measure.MeasureError(f"ngspice failed in {folder} (exit {result.returncode})")
+    if "d_cosim" in text:
+        measure.check_cosim_log(log_path)
     return output
 
 

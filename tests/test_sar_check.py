@@ -63,8 +63,13 @@ def test_a_garbled_level_fails():
 
 
 # sequence checks on a drawn run
+# code 38 (100110): the trial codes after rising edges 11 to 22 of a search
+TRIALS_38 = {11: 32, 12: 48, 13: 48, 14: 40, 15: 40, 16: 36, 17: 36, 18: 38, 19: 38, 20: 39, 21: 39,
+             22: 38}
+
+
 def drawn_run(release=2.2e-6, code=38, done_edge=23, tie_edge=3, stop=30e-6, tie_off_edge=None,
-              late_code=None, idle_from=None):
+              late_code=None, idle_from=None, trials=TRIALS_38):
     """Outputs as the plan draws them, switching 5 ns after the clock's rising edges."""
     period, step = 1e-6, 25e-9
     edges = [0.5e-6 + k * period for k in range(int(stop / period) + 1) if 0.5e-6 + k * period < stop]
@@ -79,7 +84,8 @@ def drawn_run(release=2.2e-6, code=38, done_edge=23, tie_edge=3, stop=30e-6, tie
         tie_edge_time = after[tie_edge - 1] + 5e-9
         finished = t >= after[done_edge - 1] + 5e-9
         searching = tie_edge_time <= t < tie_off
-        value = code if finished else 32
+        passed = sum(1 for edge in after if edge + 5e-9 <= t)
+        value = code if finished else trials.get(passed, 32)
         if late_code is not None and t > after[done_edge - 1] + 3e-6:
             value = late_code
         if idle_from is not None and t >= idle_from:
@@ -96,6 +102,18 @@ def drawn_run(release=2.2e-6, code=38, done_edge=23, tie_edge=3, stop=30e-6, tie
 
 def test_the_planned_sequence_passes():
     assert sar_check.check_search(drawn_run(), 2.2e-6, 30e-6, 38) == []
+
+
+def test_trial_codes_of_code_38():
+    assert {number: sar_check.trial_code(38, number) for number in range(11, 23)} == TRIALS_38
+    with pytest.raises(measure.MeasureError):
+        sar_check.trial_code(38, 23)
+
+
+def test_trial_bits_applied_an_edge_late_fail():
+    late = {number + 1: value for number, value in TRIALS_38.items()}
+    problems = sar_check.check_search(drawn_run(trials=late), 2.2e-6, 30e-6, 38)
+    assert any("code =" in problem for problem in problems)
 
 
 def test_a_wrong_code_fails():
