@@ -16,14 +16,37 @@ set numdgt=10
 set ngbehavior=hsa
 osdi '%s'
 """
+ISFET_OSDI = os.path.join(ROOT, "build", "models", "isfet.osdi")
+
+
+# the chain fixture at pH 7 with en stepped at 2 us, ahead of a deck's own control lines
+POWER_UP = """
+Vdd vdd 0 {vdd}
+Ven_source en_source 0 pwl 0 0 2u 0 2.01u {vdd}
+Ren_source en_source en 50
+Vph ph 0 7
+Xchain vdd en ph vout done chain_fixture
+"""
+
+
+def code_expression(supply="v(vdd)"):
+    """The trim code as an ngspice expression of the chain's code lines, which swing to VDD, so
+    they are divided by the supply (a vector or a number)."""
+    lines = " + ".join(f"{1 << bit}*v(xchain.xdut.d{bit})" for bit in range(6))
+    return f"({lines})/{supply}"
 
 
 def trim_code_reading(at, supply="v(vdd)"):
     """ngspice control lines, after a tran that saved d0 to d5, that print the trim code at a time
-    as trim_code. The code lines swing to VDD, so they are divided by the supply (a vector or a
-    number)."""
-    lines = " + ".join(f"{1 << bit}*v(xchain.xdut.d{bit})" for bit in range(6))
-    return f"let code = ({lines})/{supply}\nmeas tran trim_code find code at={at}"
+    as trim_code."""
+    return f"let code = {code_expression(supply)}\nmeas tran trim_code find code at={at}"
+
+
+def code_bits(code, supply):
+    """Sources that hold the six code lines at a trim code, at the supply's level."""
+    if not 0 <= code <= 63:
+        raise measure.MeasureError(f"trim code {code} is outside 0 to 63")
+    return "\n".join(f"Vd{bit} d{bit} 0 {supply * ((code >> bit) & 1)}" for bit in range(6))
 
 
 class Setting:
@@ -71,13 +94,14 @@ def deck(setting, title, stimulus, temperature=None, fixture="chain_fixture.spic
                       expand(os.path.join(ROOT, "benches", fixture)), stimulus])
 
 
-def run(workdir, text, timeout=1800):
-    """Run one deck in its own folder; the log text, or an error for any ngspice failure."""
+def run(workdir, text, timeout=1800, osdi=ISFET_OSDI):
+    """Run one deck in its own folder, with one compiled model loaded; the log text, or an error
+    for any ngspice failure."""
     os.makedirs(workdir, exist_ok=True)
     with open(os.path.join(workdir, "run.sp"), "w") as handle:
         handle.write(text)
     with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
-        handle.write(SPICEINIT % os.path.join(ROOT, "build", "models", "isfet.osdi"))
+        handle.write(SPICEINIT % osdi)
     log_path = os.path.join(workdir, "run.log")
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=workdir, stdout=log,

@@ -22,13 +22,7 @@ POLY_RESISTORS = r"^r\..*\.r(body|head)$"
 ISFET_MODEL = r"^n\.xchain\.xsensor\.nsensor$"
 TRANSISTORS = r"^m\."
 
-CALIBRATION = """
-Vdd vdd 0 {vdd}
-Ven_source en_source 0 pwl 0 0 2u 0 2.01u {vdd}
-Ren_source en_source en 50
-Vph ph 0 7
-Xchain vdd en ph vout done chain_fixture
-
+CALIBRATION = chain_run.POWER_UP + """
 .control
 save v(vout) v(done) v(vdd) i(Vdd) i(v.xchain.vref_source) v(xchain.xdut.d0) v(xchain.xdut.d1) v(xchain.xdut.d2) v(xchain.xdut.d3) v(xchain.xdut.d4) v(xchain.xdut.d5)
 tran 20n 52u
@@ -36,11 +30,11 @@ set wr_singlescale
 set wr_vecnames
 let idd = -i(Vdd)
 let iref = -i(v.xchain.vref_source)
-let code = (v(xchain.xdut.d0) + 2*v(xchain.xdut.d1) + 4*v(xchain.xdut.d2) + 8*v(xchain.xdut.d3) + 16*v(xchain.xdut.d4) + 32*v(xchain.xdut.d5))/v(vdd)
+let code = %s
 wrdata calibration.txt v(vout) v(done) code idd iref
 .endc
 .end
-"""
+""" % chain_run.code_expression()
 
 # The code lines follow VDD, as the logic's outputs do, so the supply sweep moves them too.
 HELD = """

@@ -100,8 +100,8 @@ end
 .end
 """
 
-MODEL = """Lugtec chain model at the bench's points
-.control
+# the chain model in run mode at a held code, with the chain's reference source and output load
+MODEL_CIRCUIT = """.control
 pre_osdi '%(osdi)s'
 .endc
 
@@ -117,7 +117,9 @@ Vcmp_en cmp_en 0 0
 Nchain vdd 0 vref ph tie cmp_en d0 d1 d2 d3 d4 d5 vout cmp chain_fit
 Cload vout 0 2p
 Rload vout 0 1Meg
+"""
 
+MODEL = """
 .control
 %(save)s
 foreach p %(points)s
@@ -271,12 +273,6 @@ def sweep_fields():
     return {"first": SWEEP[0], "last": SWEEP[1], "step": SWEEP[2], "save": SAVE_TABLES}
 
 
-def code_bits(code, supply):
-    if not 0 <= code <= 63:
-        raise measure.MeasureError(f"trim code {code} is outside 0 to 63")
-    return "\n".join(f"Vd{bit} d{bit} 0 {supply * ((code >> bit) & 1)}" for bit in range(6))
-
-
 def fit_front_end(setting):
     """Gate voltage, VT pin, ladder fractions, VREF current and the gate amplifier's span."""
     rows, vt_points, fractions_cm, fractions_tc, currents = [], [], [], [], []
@@ -358,22 +354,28 @@ MODEL_PARAMETERS = (
     "trim_bow", "trim_tc")
 
 
-def model_deck(parameters, code, supply, points=PH_POINTS, sweep_range=MODEL_SWEEP, prefix="model"):
-    """A plain deck of the chain model at a held code, swept over temperature at each pH."""
+def model_circuit(title, parameters, code, supply):
+    """A deck's title and the fitted chain model at a held code, ahead of its analyses."""
     missing = [name for name in MODEL_PARAMETERS if name not in parameters]
     if missing:
         raise measure.MeasureError(f"no fitted value for {', '.join(missing)}")
     values = " ".join(f"{name}={parameters[name]:.9g}" for name in MODEL_PARAMETERS)
-    return MODEL % {"osdi": MODEL_OSDI, "parameters": values, "vdd": supply, "vref": VREF_SOURCE,
-                    "ohms": VREF_SOURCE_OHMS, "bits": code_bits(code, supply), "save": SAVE_TABLES,
-                    "points": " ".join(f"{p:g}" for p in points), "first": sweep_range[0],
-                    "last": sweep_range[1], "step": sweep_range[2], "prefix": prefix}
+    return title + "\n" + MODEL_CIRCUIT % {
+        "osdi": MODEL_OSDI, "parameters": values, "vdd": supply, "vref": VREF_SOURCE,
+        "ohms": VREF_SOURCE_OHMS, "bits": chain_run.code_bits(code, supply)}
+
+
+def model_deck(parameters, code, supply, points=PH_POINTS, sweep_range=MODEL_SWEEP, prefix="model"):
+    """A plain deck of the chain model at a held code, swept over temperature at each pH."""
+    return model_circuit("Lugtec chain model at the bench's points", parameters, code, supply) + MODEL % {
+        "save": SAVE_TABLES, "points": " ".join(f"{p:g}" for p in points), "first": sweep_range[0],
+        "last": sweep_range[1], "step": sweep_range[2], "prefix": prefix}
 
 
 def held_deck(setting, code, points=PH_POINTS, temperatures=TEMPERATURE_POINTS, prefix="chain"):
     """The transistor chain in run mode at a held code, one operating point at each pH and
     temperature."""
-    stimulus = HELD % {"bits": code_bits(code, setting.vdd), "save": SAVE_TABLES,
+    stimulus = HELD % {"bits": chain_run.code_bits(code, setting.vdd), "save": SAVE_TABLES,
                        "points": " ".join(f"{p:g}" for p in points),
                        "temperatures": " ".join(f"{t:g}" for t in temperatures), "prefix": prefix}
     return chain_run.deck(setting, f"Lugtec chain with code {code} held", stimulus,
@@ -429,14 +431,19 @@ def block_decks(setting):
     }
 
 
-def body(setting):
-    decks = {"calibration": chain_run.deck(setting, "Lugtec model bench, calibrated start-up",
+def calibrate_and_fit(setting):
+    """The trim code of one calibrated start-up of the chain, and the model fitted from the block
+    decks of this corner, run side by side."""
+    decks = {"calibration": chain_run.deck(setting, "Lugtec chain model, calibrated start-up",
                                            tc.STIMULUS)}
     decks.update(block_decks(setting))
     logs = chain_run.run_all(setting, decks)
     measure.done_time(setting.table("calibration", "tc.txt"), setting.vdd)
-    code = round(chain_run.figure(logs["calibration"], "trim_code"))
-    parameters = fit(setting)
+    return round(chain_run.figure(logs["calibration"], "trim_code")), fit(setting)
+
+
+def body(setting):
+    code, parameters = calibrate_and_fit(setting)
 
     chain_run.run_all(setting, {"chain": held_deck(setting, code),
                                 "model": model_deck(parameters, code, setting.vdd)})

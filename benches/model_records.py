@@ -7,7 +7,6 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import chain_run  # noqa: E402
 import measure  # noqa: E402
 import model  # noqa: E402
-import tc  # noqa: E402
 
 RECORD = os.path.join(chain_run.ROOT, "build", "model_records.md")
 # the datasheet's drift plot reads this
@@ -17,22 +16,7 @@ PH_STEP = 0.25
 # transistor check points this far beyond each end of the held pH range, at 25 C
 BEYOND = 1.0
 
-MODEL_PH = """Lugtec chain model against pH at %(temperature)s C
-.control
-pre_osdi '%(osdi)s'
-.endc
-
-.model chain_fit lugtec_chain %(parameters)s
-.temp %(temperature)s
-
-Vdd vdd 0 %(vdd)s
-Vref_source vref_source 0 %(vref)s
-Rref_source vref_source vref %(ohms)s
-Vph ph 0 7
-Vtie tie 0 0
-Vcmp_en cmp_en 0 0
-%(bits)s
-Nchain vdd 0 vref ph tie cmp_en d0 d1 d2 d3 d4 d5 vout cmp chain_fit
+MODEL_PH = """.temp %(temperature)s
 
 .control
 %(save)s
@@ -62,24 +46,17 @@ def held_range(parameters, temperature):
 
 
 def ph_deck(parameters, code, supply, temperature, first, last, checks=()):
-    values = " ".join(f"{name}={parameters[name]:.9g}" for name in model.MODEL_PARAMETERS)
     lines = []
     for index, ph in enumerate(checks):
         lines.append(f"alter vph dc={ph:.3f}\nop\nlet check = v(vout)\necho \"check{index}_v = $&check\"")
-    return MODEL_PH % {"osdi": model.MODEL_OSDI, "parameters": values, "temperature": temperature,
-                       "vdd": supply, "vref": model.VREF_SOURCE, "ohms": model.VREF_SOURCE_OHMS,
-                       "bits": model.code_bits(code, supply), "save": model.SAVE_TABLES,
-                       "first": first, "last": last, "step": PH_STEP, "checks": "\n".join(lines)}
+    title = f"Lugtec chain model against pH at {temperature} C"
+    return model.model_circuit(title, parameters, code, supply) + MODEL_PH % {
+        "temperature": temperature, "save": model.SAVE_TABLES, "first": first, "last": last,
+        "step": PH_STEP, "checks": "\n".join(lines)}
 
 
 def body(setting):
-    decks = {"calibration": chain_run.deck(setting, "Lugtec model records, calibrated start-up",
-                                           tc.STIMULUS)}
-    decks.update(model.block_decks(setting))
-    logs = chain_run.run_all(setting, decks)
-    measure.done_time(setting.table("calibration", "tc.txt"), setting.vdd)
-    code = round(chain_run.figure(logs["calibration"], "trim_code"))
-    parameters = model.fit(setting)
+    code, parameters = model.calibrate_and_fit(setting)
 
     ranges = {t: held_range(parameters, t) for t in SPAN_TEMPERATURES}
     low, high = ranges[25]

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """SAR calibration logic in d_cosim against the chain model, self-checking."""
 import os
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -91,7 +92,7 @@ def run_case(case, tools, folder):
             else:
                 problems += sar_check.check_idle(run, start, end)
         return problems
-    except (measure.MeasureError, OSError) as error:
+    except (measure.MeasureError, OSError, subprocess.TimeoutExpired) as error:
         return [f"did not run: {error}"]
 
 
@@ -115,6 +116,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasureError, OSError) as error:
+    except (measure.MeasureError, OSError, subprocess.TimeoutExpired) as error:
         print(f"sar_bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -4,6 +4,7 @@ import argparse
 import math
 import os
 import random
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -95,6 +96,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (measure.MeasureError, OSError) as error:
+    except (measure.MeasureError, OSError, subprocess.TimeoutExpired) as error:
         print(f"sar_calibration: {error}", file=sys.stderr)
         sys.exit(1)

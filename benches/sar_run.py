@@ -1,13 +1,13 @@
 """ngspice runs of the SAR logic in d_cosim against the chain model, built from this tree."""
 import os
-import re
 import shutil
 import subprocess
 
+import chain_run
 import measure
 from sar_check import CODES, read_levels
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+ROOT = chain_run.ROOT
 TEMPLATE = os.path.join(ROOT, "benches", "sar_deck.spice")
 VDD = 1.8
 CLOCK_PERIOD = 1e-6
@@ -44,22 +44,9 @@ class Tools:
 
 
 def ngspice(folder, text, tools):
-    """Run one deck in its own folder and return its log; any ngspice error raises."""
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, "run.cir"), "w") as handle:
-        handle.write(text)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(f"set num_threads=1\nosdi '{tools.osdi}'\n")
-    log_path = os.path.join(folder, "run.log")
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.cir"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-    output = open(log_path).read()
-    if result.returncode != 0 or re.search(r"^\s*Error", output, re.M):
-        raise measure.MeasureError(f"ngspice failed in {folder} (exit {result.returncode})")
-    if "d_cosim" in text:
-        measure.check_cosim_log(log_path)
-    return output
+    """Run one deck in its own folder with the chain model loaded and return its log; any ngspice
+    error, and any logic input that d_cosim dropped, raises."""
+    return chain_run.run(folder, text, osdi=tools.osdi)
 
 
 def level_deck(vos_sum, vos_cmp):

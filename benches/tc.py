@@ -12,13 +12,7 @@ TEMPERATURES = [0, 13, 26, 39, 52, 65]
 HELD_AT = 26
 SETTLE_AFTER_DONE = 6e-6
 
-STIMULUS = """
-Vdd vdd 0 {vdd}
-Ven_source en_source 0 pwl 0 0 2u 0 2.01u {vdd}
-Ren_source en_source en 50
-Vph ph 0 7
-Xchain vdd en ph vout done chain_fixture
-
+STIMULUS = chain_run.POWER_UP + """
 .control
 save v(vout) v(done) v(vdd) v(xchain.xdut.d0) v(xchain.xdut.d1) v(xchain.xdut.d2) v(xchain.xdut.d3) v(xchain.xdut.d4) v(xchain.xdut.d5)
 tran 20n 44u
@@ -51,9 +45,7 @@ wrdata held.txt v(vout) v(xchain.bias_ok)
 
 def held_deck(setting, code):
     """The run-mode chain at a fixed code, swept over the tc temperatures."""
-    if not 0 <= code <= 63:
-        raise measure.MeasureError(f"trim code {code} is outside 0 to 63")
-    bits = "\n".join(f"Vd{bit} d{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(6))
+    bits = chain_run.code_bits(code, setting.vdd)
     step = TEMPERATURES[1] - TEMPERATURES[0]
     if TEMPERATURES != list(range(TEMPERATURES[0], TEMPERATURES[-1] + 1, step)):
         raise measure.MeasureError("the held-code sweep needs evenly spaced temperatures")

@@ -248,14 +248,14 @@ def test_trim_code_reading_weights_each_line_by_its_bit():
 # the held-code deck of the tc bench
 def held_setting():
     import types
-    return types.SimpleNamespace(header=".temp 27\n", netlist="* cells\n")
+    return types.SimpleNamespace(header=".temp 27\n", netlist="* cells\n", vdd=1.8)
 
 
 def test_held_deck_sets_each_bit_of_the_code():
     import tc
     text = tc.held_deck(held_setting(), 37)  # 100101: bits 0, 2 and 5
     for bit, level in enumerate([1, 0, 1, 0, 0, 1]):
-        assert f"Vd{bit} d{bit} 0 {{vdd*{level}}}" in text
+        assert f"Vd{bit} d{bit} 0 {1.8 * level}" in text
     assert "dc temp 0 65 13" in text
     assert ".subckt held_code_fixture" in text
 

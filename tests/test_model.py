@@ -304,8 +304,11 @@ def test_model_deck_fails_without_every_parameter():
 
 
 def test_code_outside_six_bits_fails():
+    import chain_run
     with pytest.raises(measure.MeasureError):
-        model.code_bits(64, 1.8)
+        chain_run.code_bits(64, 1.8)
+    with pytest.raises(measure.MeasureError):
+        chain_run.code_bits(-1, 1.8)
 
 
 def test_drift_record_writes_one_row_a_temperature(tmp_path):

@@ -100,8 +100,13 @@ def drawn_run(release=2.2e-6, code=38, done_edge=23, tie_edge=3, stop=30e-6, tie
     return sar_check.Run(table, VDD)
 
 
+def search_problems(end=30e-6, **drawing):
+    """The checker's problems with a drawn search released at 2.2 us that ends at code 38."""
+    return sar_check.check_search(drawn_run(**drawing), 2.2e-6, end, 38)
+
+
 def test_the_planned_sequence_passes():
-    assert sar_check.check_search(drawn_run(), 2.2e-6, 30e-6, 38) == []
+    assert search_problems() == []
 
 
 def test_trial_codes_of_code_38():
@@ -112,39 +117,39 @@ def test_trial_codes_of_code_38():
 
 def test_trial_bits_applied_an_edge_late_fail():
     late = {number + 1: value for number, value in TRIALS_38.items()}
-    problems = sar_check.check_search(drawn_run(trials=late), 2.2e-6, 30e-6, 38)
+    problems = search_problems(trials=late)
     assert any("code =" in problem for problem in problems)
 
 
 def test_a_wrong_code_fails():
-    assert sar_check.check_search(drawn_run(code=37), 2.2e-6, 30e-6, 38)
+    assert search_problems(code=37)
 
 
 def test_done_a_cycle_late_fails():
-    problems = sar_check.check_search(drawn_run(done_edge=24), 2.2e-6, 30e-6, 38)
+    problems = search_problems(done_edge=24)
     assert any("24 clock edges" in problem for problem in problems)
 
 
 def test_done_a_cycle_early_fails():
-    problems = sar_check.check_search(drawn_run(done_edge=22), 2.2e-6, 30e-6, 38)
+    problems = search_problems(done_edge=22)
     assert any("22 clock edges" in problem for problem in problems)
 
 
 def test_tie_dropped_a_cycle_before_done_fails():
-    assert sar_check.check_search(drawn_run(tie_off_edge=22), 2.2e-6, 30e-6, 38)
+    assert search_problems(tie_off_edge=22)
 
 
 def test_tie_raised_a_cycle_late_fails():
-    assert sar_check.check_search(drawn_run(tie_edge=4), 2.2e-6, 30e-6, 38)
+    assert search_problems(tie_edge=4)
 
 
 def test_a_code_that_moves_after_done_fails():
-    problems = sar_check.check_search(drawn_run(late_code=39), 2.2e-6, 30e-6, 38)
+    problems = search_problems(late_code=39)
     assert any("held" in problem for problem in problems)
 
 
 def test_a_search_cut_short_fails():
-    assert sar_check.check_search(drawn_run(), 2.2e-6, 20e-6, 38)
+    assert search_problems(end=20e-6)
 
 
 def test_idle_holds_the_reset_state():
