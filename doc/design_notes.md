@@ -173,11 +173,11 @@ of 3e4a20a 35 times over 35 logs. d_cosim steps the logic only when ngspice has 
 step. When the logic changes an output inside that step, d_cosim puts a breakpoint just after the
 change and ngspice shortens the step. ngspice may then accept a point a little before the time
 that the logic has already reached, and the note gives both times. Verilator cannot step back, so
-the logic stays ahead until ngspice passes it. In those logs the lead was 0.3 to 0.5 ns, at the
+the logic stays ahead until ngspice passes it. In those logs it was 0.3 to 0.5 ns ahead, at the
 first clock edge (about 0.51 us, where the logic leaves its power-up state for the reset code 32)
 or at the edge that follows the release of the reset.
 
-An input edge that arrives inside that lead would be dropped, and d_cosim then says "simulated
+An input edge that arrives inside that gap would be dropped, and d_cosim then says "simulated
 event is in the past". None of the 35 logs says so. A decision cannot move otherwise, because the
 comparator answer is registered 500 ns after the falling clock edge that made it, and the logic's
 outputs are placed at the time that the logic produced them. We now fail a run whose log holds a
