@@ -8,7 +8,8 @@ ISFET_OSDI := $(BUILD)/models/isfet.osdi
 CHAIN_OSDI := $(BUILD)/models/lugtec_chain.osdi
 SAR_SO     := $(BUILD)/sar/sar_cal_cosim.so
 GMID       := $(BUILD)/gmid/nfet_01v8.csv
-LAYOUTS    := $(BUILD)/layout/pnp_core.gds $(BUILD)/layout/summer.gds
+LAYOUT_CELLS := $(filter-out lib,$(basename $(notdir $(wildcard layout/*.tcl))))
+LAYOUTS    := $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all models sar gmid layout layout-pictures test signoff chain slow-ramp tc-mismatch crossings cpu-times calibration-record datasheet model-records clean
@@ -36,7 +37,7 @@ $(SAR_SO): rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 	test -f $@
 
 # each layout script runs in a folder of its own and writes the GDS named by LAYOUT_GDS
-$(BUILD)/layout/%.gds: layout/%.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl layout/lib.tcl
 	rm -rf $@ $(BUILD)/layout/$* && mkdir -p $(BUILD)/layout/$*
 	cd $(BUILD)/layout/$* && LAYOUT_GDS=$(CURDIR)/$@ magic -dnull -noconsole -rcfile $(MAGICRC) \
 		$(CURDIR)/$< < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
@@ -55,7 +56,7 @@ signoff: all
 # layout pictures for the docs, with KLayout's Python module
 PYTHON_EXE ?= python3
 layout-pictures: layout
-	for cell in pnp_core summer; do \
+	for cell in $(LAYOUT_CELLS); do \
 		$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 # whole chain at typical: output against pH and temperature

@@ -22,14 +22,7 @@ lassign [box values] x1 y1 x2 y2
 set cx [expr {($x1 + $x2) / 2.0}]
 set cy [expr {($y1 + $y2) / 2.0}]
 
-proc rect {layer xa ya xb yb} {
-    set l [expr {min($xa, $xb)}]
-    set r [expr {max($xa, $xb)}]
-    set b [expr {min($ya, $yb)}]
-    set t [expr {max($ya, $yb)}]
-    box ${l}um ${b}um ${r}um ${t}um
-    paint $layer
-}
+source [file join [file dirname [info script]] lib.tcl]
 
 # Track offsets from the row centre, beyond the heads (head metal ends 2.05 past the
 # body) and the guard ring. R2 links on metal1, R1 links on metal2, VSS on metal3 and

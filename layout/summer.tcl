@@ -6,244 +6,7 @@ drc off
 load summer
 snap internal
 
-# paint helpers
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {set t $x1; set x1 $x2; set x2 $t}
-    if {$y1 > $y2} {set t $y1; set y1 $y2; set y2 $t}
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pad {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc via1 {x y} {pad metal1 $x $y 0.16; pad metal2 $x $y 0.16; pad via1 $x $y 0.13}
-proc via2 {x y} {pad metal2 $x $y 0.19; pad metal3 $x $y 0.19; pad via2 $x $y 0.14}
-proc via3 {x y} {pad metal3 $x $y 0.2; pad metal4 $x $y 0.2; pad via3 $x $y 0.16}
-
-# The generators place a cell with its bounding box's lower left at the box, so each
-# device is placed from its centre less the half extent of that box.
-proc place {device name cx cy hx hy args} {
-    box [expr {$cx - $hx}]um [expr {$cy - $hy}]um [expr {$cx - $hx}]um [expr {$cy - $hy}]um
-    eval [list magic::gencell sky130::$device $name] $args
-}
-
-proc nfet {name w l cx cy} {
-    place sky130_fd_pr__nfet_01v8 $name $cx $cy [expr {$l/2.0 + 0.29}] [expr {$w/2.0 + 0.44}] \
-        w $w l $l nf 1 guard 0
-}
-
-proc pfet {name w l cx cy} {
-    place sky130_fd_pr__pfet_01v8 $name $cx $cy [expr {$l/2.0 + 0.47}] [expr {$w/2.0 + 0.5}] \
-        w $w l $l nf 1 guard 0
-}
-
-proc res {device w name l cx cy} {
-    place $device $name $cx $cy [expr {$w/2.0}] [expr {($l - 0.16)/2.0 + 2.16}] l $l guard 0
-}
-
-proc mim {name w l cx cy} {
-    place sky130_fd_pr__cap_mim_m3_1 $name $cx $cy [expr {$w/2.0 + 0.93}] [expr {$l/2.0 + 0.2}] \
-        w $w l $l wmax 31 lmax 31
-}
-
-# substrate or well tap column, contacts up to metal1
-proc tap {kind x cy h} {
-    if {$kind eq "n"} {set diff nsd; set cont nsc} else {set diff psd; set cont psc}
-    rect $diff [expr {$x - 0.3}] [expr {$cy - $h}] [expr {$x + 0.3}] [expr {$cy + $h}]
-    rect $cont [expr {$x - 0.17}] [expr {$cy - $h + 0.13}] [expr {$x + 0.17}] [expr {$cy + $h - 0.13}]
-    rect locali [expr {$x - 0.25}] [expr {$cy - $h + 0.05}] [expr {$x + 0.25}] [expr {$cy + $h - 0.05}]
-    rect viali [expr {$x - 0.17}] [expr {$cy - $h + 0.13}] [expr {$x + 0.17}] [expr {$cy + $h - 0.13}]
-    rect metal1 [expr {$x - 0.2}] [expr {$cy - $h + 0.05}] [expr {$x + 0.2}] [expr {$cy + $h - 0.05}]
-}
-
-# ---------------------------------------------------------------------------
-# Channels. A terminal is {net x ystart kind}: kind m1 is a metal1 stub ending on
-# a via1, kind m3 a metal3 stub ending on a via2. Nets share a track level where
-# their spans leave room, and every level is one metal2 track pitch.
-
-set pitch 0.6
-set ::exits [dict create]
-set ::tracks {}
-
-proc levels {terms exits} {
-    set spans [dict create]
-    foreach t $terms {
-        lassign $t net x
-        if {[dict exists $spans $net]} {
-            lassign [dict get $spans $net] a b
-            dict set spans $net [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
-        } else {
-            dict set spans $net [list $x $x]
-        }
-    }
-    foreach {net x} $exits {
-        if {![dict exists $spans $net]} continue
-        lassign [dict get $spans $net] a b
-        dict set spans $net [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
-    }
-    set order [lsort -real -index 1 [lmap {n s} $spans {list $n [lindex $s 0] [lindex $s 1]}]]
-    set ends {}
-    set level [dict create]
-    foreach item $order {
-        lassign $item net a b
-        set placed -1
-        for {set i 0} {$i < [llength $ends]} {incr i} {
-            if {[lindex $ends $i] + 0.8 < $a} {set placed $i; break}
-        }
-        if {$placed < 0} {lappend ends $b; set placed [expr {[llength $ends] - 1}]} \
-            else {lset ends $placed $b}
-        dict set level $net [list $placed $a $b]
-    }
-    return [list [llength $ends] $level]
-}
-
-# draw a channel whose level 0 sits at y0, levels stepping by dir (1 up, -1 down)
-proc channel {name terms exits y0 dir} {
-    lassign [levels $terms $exits] count level
-    set ys [dict create]
-    dict for {net info} $level {
-        lassign $info i a b
-        set y [expr {$y0 + $dir * $i * $::pitch}]
-        dict set ys $net $y
-        rect metal2 [expr {$a - 0.16}] [expr {$y - 0.16}] [expr {$b + 0.16}] [expr {$y + 0.16}]
-        lappend ::tracks [list $name $net $a $b $y]
-    }
-    foreach t $terms {
-        lassign $t net x ystart kind
-        set y [dict get $ys $net]
-        if {$kind eq "m3"} {
-            rect metal3 [expr {$x - 0.2}] $ystart [expr {$x + 0.2}] $y
-            via2 $x $y
-        } else {
-            set over [expr {$y > $ystart ? 0.16 : -0.16}]
-            rect metal1 [expr {$x - 0.16}] $ystart [expr {$x + 0.16}] [expr {$y + $over}]
-            via1 $x $y
-        }
-    }
-    foreach {net x} $exits {
-        if {![dict exists $ys $net]} continue
-        set y [dict get $ys $net]
-        via2 $x $y
-        dict lappend ::exits $net [list $x $y]
-    }
-    return $count
-}
-
-proc band {count} {expr {$count * $::pitch}}
-
-# ---------------------------------------------------------------------------
-# Rows of single-finger devices. A finger is {kind name w l left right gate}, or
-# {tap n|p net}. S/D stubs leave on one side of the row and gate stubs on the other.
-
-proc finger_width {f} {
-    if {[lindex $f 0] eq "tap"} {return 0.6}
-    return [lindex $f 3]
-}
-
-proc row_x {fingers x0} {
-    set xs {}
-    set x $x0
-    foreach f $fingers {
-        set w [finger_width $f]
-        if {[lindex $f 0] eq "tap"} {
-            lappend xs [expr {$x + 0.3}]
-            set x [expr {$x + 1.6}]
-        } else {
-            lappend xs [expr {$x + $w/2.0 + 0.8}]
-            set x [expr {$x + $w + 1.6}]
-        }
-    }
-    return [list $xs $x]
-}
-
-# terminals of a row: returns {sdterms gateterms}; sddir is the side of the S/D stubs
-proc row_terms {fingers xs cy sddir taph} {
-    set sd {}
-    set gt {}
-    foreach f $fingers cx $xs {
-        if {[lindex $f 0] eq "tap"} {
-            lappend sd [list [lindex $f 2] $cx $cy m1]
-            continue
-        }
-        lassign $f kind name w l left right gate
-        set off [stub_offset $l]
-        lappend sd [list $left [expr {$cx - $off}] $cy m1]
-        lappend sd [list $right [expr {$cx + $off}] $cy m1]
-        lappend gt [list $gate $cx [expr {$cy - $sddir * [gate_pad $kind $w]}] m1]
-    }
-    return [list $sd $gt]
-}
-
-# distance from a device's centre to the middle of its gate contacts, either side
-proc gate_pad {kind w} {
-    expr {$w/2.0 + ($kind eq "p" ? 0.32 : 0.275)}
-}
-
-# S/D stubs sit outward of the strips so that they clear the gate contact on their
-# side. A short gate has a contact wider than itself, which pushes the stub out.
-proc stub_offset {l} {
-    expr {max($l/2.0 + 0.2, 0.305) + 0.16}
-}
-
-proc row_draw {fingers xs cy taph sddir} {
-    foreach f $fingers cx $xs {
-        if {[lindex $f 0] eq "tap"} {
-            tap [lindex $f 1] $cx $cy $taph
-            continue
-        }
-        lassign $f kind name w l
-        if {$kind eq "p"} {pfet $name $w $l $cx $cy} else {nfet $name $w $l $cx $cy}
-
-        # the unused gate contact of a short gate is under the metal1 minimum area
-        if {$l < 0.5} {
-            set yp [expr {$cy + $sddir * [gate_pad $kind $w]}]
-            rect metal1 [expr {$cx - 0.145}] [expr {$yp - 0.115}] [expr {$cx + 0.145}] \
-                [expr {$yp + $sddir * 0.3}]
-        }
-    }
-}
-
-# ---------------------------------------------------------------------------
-# Resistor arrays. Unit k of a string joins node k-1 to node k; even nodes are at
-# the bottom heads and odd nodes at the top heads, so every string of an even
-# number of units starts and ends at the bottom.
-
-proc string_units {pattern strings} {
-    set used [dict create]
-    set units {}
-    foreach s $pattern {
-        if {$s eq "D"} {lappend units {VSS VSS dummy}; continue}
-        set k [expr {[dict exists $used $s] ? [dict get $used $s] + 1 : 1}]
-        dict set used $s $k
-        lassign [dict get $strings $s] nodes lengths
-        set a [lindex $nodes [expr {$k - 1}]]
-        set b [lindex $nodes $k]
-        set l [lindex $lengths [expr {$k - 1}]]
-        if {$k % 2 == 1} {lappend units [list $a $b $l]} else {lappend units [list $b $a $l]}
-    }
-    return $units
-}
-
-# place the units with their bottom heads in line; returns {bottom top} terminals
-proc res_array {prefix units x0 ybot dummyl} {
-    set bottom {}
-    set top {}
-    set i 0
-    foreach u $units {
-        lassign $u nb nt l
-        if {$l eq "dummy"} {set l $dummyl}
-        set x [expr {$x0 + $i * 1.0}]
-        set hl [expr {($l - 0.16)/2.0}]
-        set cy [expr {$ybot + $hl + 2.16}]
-        res sky130_fd_pr__res_high_po_0p35 0.35 ${prefix}$i $l $x $cy
-        lappend bottom [list $nb $x [expr {$cy - $hl - 1.1}] m1]
-        lappend top [list $nt $x [expr {$cy + $hl + 1.1}] m1]
-        incr i
-    }
-    return [list $bottom $top]
-}
+source [file join [file dirname [info script]] lib.tcl]
 
 # ---------------------------------------------------------------------------
 # Side columns. Left: nets that join channels of the left stack. Right: the summing
@@ -255,15 +18,6 @@ set left_col [dict create]
 set i 0
 foreach n $left_nets {dict set left_col $n [expr {0.5 + $i * 1.0}]; incr i}
 set x0 [expr {[llength $left_nets] * 1.0 + 1.5}]
-
-proc exits_for {nets} {
-    set e {}
-    foreach n $nets {
-        if {[dict exists $::left_col $n]} {lappend e $n [dict get $::left_col $n]}
-        if {[dict exists $::right_col $n]} {lappend e $n [dict get $::right_col $n]}
-    }
-    return $e
-}
 
 # ---------------------------------------------------------------------------
 # Device rows
@@ -366,8 +120,6 @@ set h1 [expr {(49.29 - 0.16)/2.0 + 2.16 + 0.3}]
 lassign [row_terms $prow $pxs 0 1 0] p_sd p_g
 lassign [row_terms $nrow $nxs 0 -1 0] n_sd n_g
 lassign [row_terms $srow $sxs 0 -1 0] s_sd s_g
-
-proc nets_of {terms} {lsort -unique [lmap t $terms {lindex $t 0}]}
 
 set y 0.0
 set c0 [lindex [levels $p_g [exits_for [nets_of $p_g]]] 0]
@@ -487,20 +239,8 @@ set cterms [list \
     [list f_end $clb $yv_clb m3]]
 channel cc $cterms [exits_for {x VOUT f_end}] [expr {$capbot - 0.3}] -1
 
-# ---------------------------------------------------------------------------
 # metal3 columns over each net's tracks
-
-dict for {net points} $::exits {
-    set byx [dict create]
-    foreach p $points {dict lappend byx [lindex $p 0] [lindex $p 1]}
-    dict for {x ys} $byx {
-        if {[llength $ys] < 2} continue
-        set lo [tcl::mathfunc::min {*}$ys]
-        set hi [tcl::mathfunc::max {*}$ys]
-        rect metal3 [expr {$x - 0.2}] [expr {$lo - 0.25}] [expr {$x + 0.2}] [expr {$hi + 0.25}]
-    }
-}
-
+columns
 
 # ---------------------------------------------------------------------------
 # Ports, in the schematic's order, on the metal3 columns or metal2 tracks
