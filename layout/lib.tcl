@@ -322,9 +322,12 @@ set ::pin_index 0
 
 # the drawn extent in um: {x1 y1 x2 y2}
 proc extent {} {
+    set mode [lindex [units] 0]
+    units internal
     select top cell
     set b [box values]
     select clear
+    units $mode
     return [lmap v $b {expr {[magic::i2u $v]}}]
 }
 
@@ -340,7 +343,7 @@ proc boundary {{margin 1.0}} {
 # A metal3 run from a point of the net (which already holds metal3 there) straight out to
 # the boundary on side w, e, s or n, ending in a labelled pin shape. Ports are numbered in
 # the order of the calls, which must follow the schematic's port order.
-proc edge_pin {name side x y {width 0.8}} {
+proc edge_pin {name side x y {width 0.4}} {
     lassign $::edge ex1 ey1 ex2 ey2
     set h [expr {$width / 2.0}]
     switch -- $side {
@@ -361,6 +364,26 @@ proc edge_pin {name side x y {width 0.8}} {
     port make [incr ::pin_index]
 }
 
+# where a net's first metal3 column starts at its bottom: {x y}
+proc column_foot {net} {
+    set points [dict get $::exits $net]
+    set x [lindex $points 0 0]
+    set ys [lmap p $points {expr {[lindex $p 0] == $x ? [lindex $p 1] : 1e9}}]
+    return [list $x [tcl::mathfunc::min {*}$ys]]
+}
+
+# the first end of a net's first channel track, with a via2 up to metal3: {x y}
+proc track_start {net} {
+    foreach t $::tracks {
+        lassign $t channel name a b y
+        if {$name eq $net} {
+            via2 $a $y
+            return [list $a $y]
+        }
+    }
+    error "no track for $net"
+}
+
 # A supply strap: a horizontal rail across the whole boundary, between y1 and y2
 proc strap {layer y1 y2} {
     lassign $::edge ex1 ey1 ex2 ey2
@@ -371,11 +394,15 @@ proc strap {layer y1 y2} {
 # Check the rules and write the GDS named by LAYOUT_GDS
 
 proc finish {cell} {
+    units internal
     select top cell
     drc on
     drc check
     drc catchup
     puts "$cell: Magic DRC count [drc list count total]"
+    foreach {why boxes} [drc listall why] {
+        puts "drc: $why at [lmap v [lindex $boxes 0] {magic::i2u $v}]"
+    }
     box values 0 0 0 0
     gds write $::env(LAYOUT_GDS)
     quit -noprompt

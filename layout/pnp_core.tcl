@@ -180,17 +180,20 @@ rect metal1 [expr {$riser_l - 0.5}] [expr {$y0 + 1.0}] [expr {$x0 + 0.625}] [exp
 rect via1 [expr {$riser_l - 0.4}] [expr {$y0 + 1.2}] [expr {$riser_l + 0.4}] [expr {$y0 + 24.8}]
 rect via2 [expr {$riser_l - 0.4}] [expr {$y0 + 1.2}] [expr {$riser_l + 0.4}] [expr {$y0 + 24.8}]
 
-# ports, in the schematic's order
-box {*}[lmap v $plate {format %.3fum $v}]
-label E c metal2
-port make
-box {*}[lmap v $vt_box {format %.3fum $v}]
-label VT c metal4
-port make
-box {*}[lmap v $vss_box {format %.3fum $v}]
-label VSS c metal3
-port make
+# Boundary pins in the schematic's order: E straight down from the emitter plate, VT out
+# from its metal4 track on the side away from the pnp array, VSS west from its riser.
+boundary 1.0
+set x_plate [expr {([lindex $plate 0] + [lindex $plate 2]) / 2.0}]
+set y_plate [expr {[lindex $plate 1] + 0.5}]
+via2 $x_plate $y_plate
+edge_pin E s $x_plate $y_plate
 
-select top cell
-gds write $env(LAYOUT_GDS)
-quit -noprompt
+lassign $vt_box vx1 vy1 vx2 vy2
+set x_vt [expr {($vx1 + $vx2) / 2.0}]
+set y_vt [expr {($vy1 + $vy2) / 2.0}]
+via3 $x_vt $y_vt
+edge_pin VT [expr {$r1_end > 0 ? "n" : "s"}] $x_vt $y_vt
+
+edge_pin VSS w $riser_l [expr {($y_bot + $y_top) / 2.0}] 1.0
+
+finish pnp_core

@@ -243,40 +243,33 @@ channel cc $cterms [exits_for {x VOUT f_end}] [expr {$capbot - 0.3}] -1
 columns
 
 # ---------------------------------------------------------------------------
-# Ports, in the schematic's order, on the metal3 columns or metal2 tracks
+# Boundary pins along the south side, in the schematic's order, and supply straps in metal4
+# beneath the pin runs. Every pin run goes straight down from its net's lowest metal3 point
+# or from its track's first end, and nothing else in the cell is metal3 below those points.
 
-proc port_on_column {name} {
-    set p [lindex [dict get $::exits $name] 0]
-    lassign $p x y
-    box [expr {$x - 0.2}]um [expr {$y - 0.2}]um [expr {$x + 0.2}]um [expr {$y + 0.2}]um
-    label $name c metal3
-}
+boundary 1.0
+lset ::edge 1 [expr {[lindex $::edge 1] - 3.0}]
+set south [lindex $::edge 1]
+set vss_y [expr {$south + 1.6}]
+set vdd_y [expr {$south + 2.8}]
+strap metal4 [expr {$vss_y - 0.4}] [expr {$vss_y + 0.4}]
+strap metal4 [expr {$vdd_y - 0.4}] [expr {$vdd_y + 0.4}]
 
-proc port_on_track {name} {
-    foreach t $::tracks {
-        lassign $t ch net a b y
-        if {$net eq $name} {
-            box [expr {$a - 0.1}]um [expr {$y - 0.1}]um [expr {$a + 0.1}]um [expr {$y + 0.1}]um
-            label $name c metal2
-            return
-        }
-    }
-    error "no track for port $name"
-}
-
-set index 1
 foreach name {VDD VSS IB VCM VG VT VTRIM VTC TIE VOUT} {
-    if {[dict exists $::exits $name]} {port_on_column $name} else {port_on_track $name}
-    port make $index
-    incr index
+    if {[dict exists $::exits $name]} {
+        lassign [column_foot $name] x y
+    } else {
+        lassign [track_start $name] x y
+    }
+    edge_pin $name s $x $y
+    if {$name eq "VDD"} {via3 $x $vdd_y}
+    if {$name eq "VSS"} {via3 $x $vss_y}
 }
 
-# ---------------------------------------------------------------------------
-select top cell
-drc on
-drc check
-drc catchup
-puts "summer: Magic DRC count [drc list count total]"
-box values 0 0 0 0
-gds write $env(LAYOUT_GDS)
-quit -noprompt
+# the right VSS column down to its strap
+set x [dict get $right_col VSS]
+set y [tcl::mathfunc::min {*}[lmap p [dict get $::exits VSS] {expr {[lindex $p 0] == $x ? [lindex $p 1] : 1e9}}]]
+rect metal3 [expr {$x - 0.2}] [expr {$vss_y - 0.2}] [expr {$x + 0.2}] $y
+via3 $x $vss_y
+
+finish summer
