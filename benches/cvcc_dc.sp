@@ -35,6 +35,30 @@ if starved > 0
   quit 1
 end
 
+* working points at pH 4, 7 and 10
+let guard_vds = v(d) - v(s)
+let guard_vref = v(vref)
+let guard_ok = v(bias_ok)
+let guard_vdd = v(vdd)
+let guard_src = i(Vib_src)
+let guard_gate = i(Vib_gate)
+let guard_sum = i(Vib_sum)
+let guard_cmp = i(Vib_cmp)
+let guard_pnp = i(Vie_pnp)
+foreach k 0 3 6
+  let g1 = guard_vds[$k]
+  let g2 = guard_vref[$k]
+  let g3 = guard_ok[$k]
+  let g4 = guard_vdd[$k]
+  let g5 = guard_src[$k]
+  let g6 = guard_gate[$k]
+  let g7 = guard_sum[$k]
+  let g8 = guard_cmp[$k]
+  let g9 = guard_pnp[$k]
+  let point = $k + 4
+  echo "guard ph$&point vds $&g1 vref $&g2 bias_ok $&g3 vdd $&g4 ib_src $&g5 ib_gate $&g6 ib_sum $&g7 ib_cmp $&g8 ie_pnp $&g9"
+end
+
 let vds = v(d) - v(s)
 let index = 0
 while index < 7
@@ -74,7 +98,7 @@ echo "vout_ph7_v = $&value"
 * the threshold, and so REFE, to where the gate amplifier runs out of swing. A DC sweep of the
 * whole chain takes seconds a point, so the range comes from a ramp of 10 pH/ms, slow enough
 * against the loops' 0.5 MHz that the tracking error stays under 0.2 mV.
-save v(d) v(s) v(refe) i(Vib_src) i(Vib_gate)
+save v(d) v(s) v(refe) v(vref) v(bias_ok) v(vdd) i(Vib_src) i(Vib_gate) i(Vib_sum) i(Vib_cmp) i(Vie_pnp)
 tran 2u 4540u 20u
 let starved = (vecmin(i(Vib_src)) lt 1e-6) + (vecmin(i(Vib_gate)) lt 1e-6)
 if starved > 0
@@ -93,6 +117,30 @@ let starved = (vecmin(i(Vib_src)) lt 1e-6) + (vecmin(i(Vib_gate)) lt 1e-6)
 if starved > 0
   echo "error: bias_gen is not running at 0 or 65 C"
   quit 1
+end
+
+* working points at 0 and 65 C
+let guard_vds = v(d) - v(s)
+let guard_vref = v(vref)
+let guard_ok = v(bias_ok)
+let guard_vdd = v(vdd)
+let guard_src = i(Vib_src)
+let guard_gate = i(Vib_gate)
+let guard_sum = i(Vib_sum)
+let guard_cmp = i(Vib_cmp)
+let guard_pnp = i(Vie_pnp)
+foreach k 0 1
+  let g1 = guard_vds[$k]
+  let g2 = guard_vref[$k]
+  let g3 = guard_ok[$k]
+  let g4 = guard_vdd[$k]
+  let g5 = guard_src[$k]
+  let g6 = guard_gate[$k]
+  let g7 = guard_sum[$k]
+  let g8 = guard_cmp[$k]
+  let g9 = guard_pnp[$k]
+  let point = $k * 65
+  echo "guard t$&point vds $&g1 vref $&g2 bias_ok $&g3 vdd $&g4 ib_src $&g5 ib_gate $&g6 ib_sum $&g7 ib_cmp $&g8 ie_pnp $&g9"
 end
 let vg = v(refe)
 let vg_tc = (vg[1] - vg[0])/65*1e3

@@ -83,12 +83,39 @@ def ph_plateaus(time, ph, after=0.0, tolerance=0.01):
     return plateaus
 
 
-def settled_levels(time, vout, ph, after=0.0, settle_share=0.25):
-    """VOUT at each pH: the mean over the last quarter of its last plateau."""
-    levels = {}
+# pH levels of the benches' own stimulus tables
+PLANNED_PH = (4.0, 7.0, 10.0)
+
+
+def planned_name(value, planned, tolerance=0.05):
+    """The planned level that a measured level stands for, or None."""
+    nearest = min(planned, key=lambda level: abs(level - value))
+    return nearest if abs(nearest - value) <= tolerance else None
+
+
+def name_levels(levels, planned=PLANNED_PH):
+    """Key measured levels by the planned pH each stands for; every planned pH must be there.
+
+    A level away from every planned one is left out, since a stimulus table also holds steps
+    that no figure reads."""
+    named = {}
+    for value, level in levels:
+        name = planned_name(value, planned)
+        if name is not None:
+            named[name] = level
+    missing = [p for p in planned if p not in named]
+    if missing:
+        have = ", ".join(f"{value:g}" for value, _ in levels)
+        raise MeasureError(f"no level at pH {', '.join(f'{p:g}' for p in missing)} (have {have})")
+    return named
+
+
+def settled_levels(time, vout, ph, after=0.0, settle_share=0.25, planned=PLANNED_PH):
+    """VOUT at each planned pH: the mean over the last quarter of its last plateau."""
+    levels = []
     for value, start, stop in ph_plateaus(time, ph, after):
-        levels[value] = window_mean(time, vout, stop - settle_share * (stop - start), stop)
-    return levels
+        levels.append((value, window_mean(time, vout, stop - settle_share * (stop - start), stop)))
+    return name_levels(levels, planned)
 
 
 def slope_mv_per_ph(levels):
@@ -197,6 +224,81 @@ def check_cosim_log(path):
             raise MeasureError(f"{path}: d_cosim says '{words}', so a logic input was lost")
 
 
+# Working-point guard. A DC or operating-point deck echoes one line for each named point,
+#   guard POINT name value name value ...
+# and every point must hold: the ISFET's Vds within 5 mV of 5/12 VREF, BIAS_OK above 0.9 VDD,
+# each bias current above its floor.
+VDS_SHARE = 5.0 / 12.0
+VDS_BAND = 5e-3
+BIAS_OK_SHARE = 0.9
+CURRENT_FLOORS = {"ib_src": 1e-6, "ib_gate": 1e-6, "ib_sum": 1e-6, "ib_cmp": 1e-6, "ib": 1e-6,
+                  "ie_pnp": 6e-6, "ie": 6e-6}
+NEEDS = {"vds": "vref", "bias_ok": "vdd"}
+
+
+def read_guard_lines(text):
+    """Working points from a simulator log, as {point: {name: value}}."""
+    points = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields or fields[0] != "guard":
+            continue
+        if len(fields) < 4 or len(fields) % 2 != 0:
+            raise MeasureError(f"line {number}: a guard line is 'guard POINT name value ...': {line!r}")
+        point = fields[1]
+        if point in points:
+            raise MeasureError(f"line {number}: working point {point} is reported twice")
+        values = {}
+        for name, text_value in zip(fields[2::2], fields[3::2]):
+            try:
+                value = float(text_value)
+            except ValueError:
+                raise MeasureError(f"line {number}: {name} of {point} is {text_value!r}") from None
+            if math.isnan(value) or math.isinf(value):
+                raise MeasureError(f"line {number}: {name} of {point} is {value}")
+            values[name] = value
+        points[point] = values
+    return points
+
+
+def guard_failures(points):
+    """The reasons that any working point is off, one string each."""
+    failures = []
+    for point, values in points.items():
+        for name, value in values.items():
+            if name in NEEDS and NEEDS[name] not in values:
+                raise MeasureError(f"{point} gives {name} without {NEEDS[name]}")
+            if name == "vds":
+                target = VDS_SHARE * values["vref"]
+                if abs(value - target) > VDS_BAND:
+                    failures.append(f"{point}: Vds {value:.4f} V is {1e3 * (value - target):+.1f} mV "
+                                    f"from 5/12 VREF ({target:.4f} V)")
+            elif name == "bias_ok":
+                if value < BIAS_OK_SHARE * values["vdd"]:
+                    failures.append(f"{point}: BIAS_OK at {value:.3f} V, below 0.9 VDD")
+            elif name in CURRENT_FLOORS:
+                if abs(value) < CURRENT_FLOORS[name]:
+                    failures.append(f"{point}: {name} {abs(value) * 1e6:.3f} uA, below its floor of "
+                                    f"{CURRENT_FLOORS[name] * 1e6:g} uA")
+            elif name not in ("vref", "vdd"):
+                raise MeasureError(f"{point}: no guard for {name}")
+    return failures
+
+
+def check_guard(path, expected):
+    """Fail unless every expected working point was reported and holds."""
+    if not os.path.exists(path):
+        raise MeasureError(f"no simulator log at {path}")
+    points = read_guard_lines(open(path).read())
+    missing = [point for point in expected if point not in points]
+    if missing:
+        raise MeasureError(f"{path}: no guard line for {', '.join(missing)}")
+    failures = guard_failures(points)
+    if failures:
+        raise MeasureError("working point off: " + "; ".join(failures))
+    return len(points)
+
+
 def _table_from_args(name):
     return read_table(os.path.join(os.environ.get("SIGNOFF_DIR", "."), name))
 
@@ -238,14 +340,24 @@ def main(argv=None):
     offset = sub.add_parser("offset", help="offset_precal_mv and offset_cal_mv")
     offset.add_argument("table")
 
+    guard = sub.add_parser("guard", help="check the working points that a deck reported")
+
     for command in (slope, supply, offset):
         command.add_argument("--vdd", type=float, help="supply level (default: SIGNOFF_VDD)")
         command.add_argument("--cosim-log", help="ngspice log of a run with the SAR logic in d_cosim")
+    for command in (dc_slope, guard):
+        command.add_argument("--points", required=command is guard,
+                             help="comma-separated working points that the log must hold")
+        command.add_argument("--log", default="run.log", help="simulator log holding the guard lines")
     args = parser.parse_args(argv)
 
     try:
         if getattr(args, "cosim_log", None):
             check_cosim_log(os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.cosim_log))
+        if getattr(args, "points", None):
+            count = check_guard(os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.log),
+                                args.points.split(","))
+            print(f"working_points_checked = {count}")
         if args.command == "slope":
             table = _table_from_args(args.table)
             time = column(table, "time")
@@ -254,7 +366,7 @@ def main(argv=None):
                         args.name)
         elif args.command == "dc-slope":
             table = _table_from_args(args.table)
-            levels = {round(p, 2): v for p, v in zip(column(table, "ph"), column(table, "vout"))}
+            levels = name_levels(list(zip(column(table, "ph"), column(table, "vout"))))
             print_slope(levels, args.name)
         elif args.command == "idd":
             table = _table_from_args(args.table)

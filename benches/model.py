@@ -44,6 +44,8 @@ foreach p 4 7 10
   dc temp %(first)d %(last)d %(step)d
   wrdata front_ph{$p}.txt v(refe) v(vt) v(vref) v(vcm) v(vtc) v(vout) v(d) v(s) v(bias_ok)
 end
+* The span sweep looks for the gate amplifier's limits, so it runs from pH -30 to 40, far past
+* where the CVCC holds, and only the runs above and below guard their working points.
 alter vph dc=7
 dc vph -30 40 35
 wrdata span.txt v(refe)

@@ -35,6 +35,10 @@ set num_threads=1
 
 * operating point at the corner temperature
 op
+let guard_ie1 = i(VIE1)
+let guard_ie2 = i(VIE2)
+echo "guard corner ie $&guard_ie1"
+echo "guard open_copy ie $&guard_ie2"
 let ie = i(VIE1) * 1e6
 let load = i(VIL) * 1e6
 let veb = v(e1)
@@ -49,6 +53,10 @@ echo "vt_pin_v = $&vtpin"
 * temperature sweep, end points give the slopes
 dc temp 0 65 5
 let last = length(v(vt2)) - 1
+let guard_cold = i(VIE1)[0]
+let guard_hot = i(VIE1)[last]
+echo "guard t0 ie $&guard_cold"
+echo "guard t65 ie $&guard_hot"
 let vtsweep = v(vt2) * v(e1) / v(e2)
 let tcvt = (vtsweep[last] - vtsweep[0]) / 65 * 1e3
 let tcpin = (v(vt1)[last] - v(vt1)[0]) / 65 * 1e3

@@ -41,6 +41,17 @@ if starved > 0
   echo "error: a bias_gen is not running"
   quit 1
 end
+let guard_vds = v(d) - v(s)
+let guard_vref = v(vref)
+let guard_ok = v(bias_ok)
+let guard_vdd = v(vdd)
+let guard_src = i(Vib_src)
+let guard_gate = i(Vib_gate)
+let guard_sum = i(Vib_sum)
+let guard_cmp = i(Vib_cmp)
+let guard_pnp = i(Vie_pnp)
+let guard_copy2 = i(VIE2)
+echo "guard corner vds $&guard_vds vref $&guard_vref bias_ok $&guard_ok vdd $&guard_vdd ib_src $&guard_src ib_gate $&guard_gate ib_sum $&guard_sum ib_cmp $&guard_cmp ie_pnp $&guard_pnp ie $&guard_copy2"
 let ie = i(Vie_pnp) * 1e6
 let veb = v(ie_pnp)
 let vt_open = v(vt2) * v(ie_pnp) / v(e2)

@@ -10,8 +10,9 @@ VDD vdd 0 {vdd}
 IREF pg 0 {ib_sum*1u}
 XMPD1 pg pg vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPD2 pg pg vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPO1 ib pg vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPO2 ib pg vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPO1 ib_fixture pg vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPO2 ib_fixture pg vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+VIB ib_fixture ib 0
 
 * VCM and VTC: a 24-unit ladder from VREF of the ladder's own unit, taps at 15 and 22 units
 VREFS vref 0 1.2
@@ -93,6 +94,8 @@ foreach t 0 1
     alterparam code = $c
     reset
     op
+    let guard_ib = i(VIB)
+    echo "guard tie{$t}_code{$c} ib $&guard_ib"
     let vo = v(vout)
     echo "vout_tie{$t}_code{$c}_v = $&vo"
 

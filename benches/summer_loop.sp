@@ -60,6 +60,16 @@ foreach t 0 1
       echo "error: bias_gen is not running, tie $t code $c"
       quit 1
     end
+    let guard_vds = v(d) - v(s)
+    let guard_vref = v(vref)
+    let guard_ok = v(bias_ok)
+    let guard_vdd = v(vdd)
+    let guard_src = i(Vib_src)
+    let guard_gate = i(Vib_gate)
+    let guard_sum = i(Vib_sum)
+    let guard_cmp = i(Vib_cmp)
+    let guard_pnp = i(Vie_pnp)
+    echo "guard tie{$t}_code{$c} vds $&guard_vds vref $&guard_vref bias_ok $&guard_ok vdd $&guard_vdd ib_src $&guard_src ib_gate $&guard_gate ib_sum $&guard_sum ib_cmp $&guard_cmp ie_pnp $&guard_pnp"
     let vo = v(vout)
     let vcmv = v(vcm)
     if $t = 0

@@ -53,9 +53,32 @@ def test_half_slope_is_not_mistaken_for_full():
 
 def test_missing_ph10_step_fails():
     time, vout, ph = ph_steps(-0.052, steps=(7.0, 4.0, 7.0))
+    with pytest.raises(measure.MeasureError, match="pH 10"):
+        measure.settled_levels(time, vout, ph)
+
+
+def test_plateau_just_off_its_planned_level_keeps_its_name():
+    # the stimulus reads 6.99 at one corner; the plateau is still the pH 7 one
+    time, vout, ph = ph_steps(-0.052, steps=(7.0, 4.0, 6.99, 10.0))
     levels = measure.settled_levels(time, vout, ph)
-    with pytest.raises(measure.MeasureError):
-        measure.slope_mv_per_ph(levels)
+    assert sorted(levels) == [4.0, 7.0, 10.0]
+    assert levels[7.0] == pytest.approx(0.67 + 0.00052, abs=1e-5)
+
+
+def test_plateau_far_from_its_planned_level_is_missing():
+    time, vout, ph = ph_steps(-0.052, steps=(6.8, 4.0, 6.8, 10.0))
+    with pytest.raises(measure.MeasureError, match="pH 7"):
+        measure.settled_levels(time, vout, ph)
+
+
+def test_slope_command_prints_every_planned_level(tmp_path, capsys, monkeypatch):
+    time, vout, ph = ph_steps(-0.052, steps=(7.0, 4.0, 7.01, 10.0))
+    write_table(tmp_path / "steps.txt", time, vout, ph)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["slope", "steps.txt"]) == 0
+    out = capsys.readouterr().out
+    for name in ("vout_ph4_v", "vout_ph7_v", "vout_ph10_v"):
+        assert name in out
 
 
 def test_settled_level_ignores_the_transient():
@@ -310,3 +333,69 @@ def test_slope_command_checks_the_cosim_log(tmp_path, monkeypatch):
     (tmp_path / "run.log").write_text(FINISHED_LOG % "Error: Event queue overflow at 1e-06.")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["slope", "function.txt", "--vdd", "1.8", "--cosim-log", "run.log"]) == 1
+
+
+# working-point guard
+GOOD = "guard ph7 vds 0.5001 vref 1.2 bias_ok 1.79 vdd 1.8 ib_src 2.0e-6 ie_pnp 1.2e-5"
+OFF_87 = "guard ph4 vds 0.413 vref 1.2 bias_ok 1.79 vdd 1.8 ib_src 2.0e-6"
+
+
+def test_guard_passes_a_held_point():
+    assert measure.guard_failures(measure.read_guard_lines(GOOD)) == []
+
+
+def test_guard_fails_a_drain_87_mv_off():
+    failures = measure.guard_failures(measure.read_guard_lines(OFF_87))
+    assert len(failures) == 1 and "ph4" in failures[0] and "-87.0 mV" in failures[0]
+
+
+def test_guard_band_is_5_mv_either_side():
+    inside = "guard a vds 0.5049 vref 1.2\nguard b vds 0.4951 vref 1.2"
+    outside = "guard a vds 0.5051 vref 1.2\nguard b vds 0.4949 vref 1.2"
+    assert measure.guard_failures(measure.read_guard_lines(inside)) == []
+    assert len(measure.guard_failures(measure.read_guard_lines(outside))) == 2
+
+
+def test_guard_names_the_off_point_in_either_order():
+    for text in (GOOD + "\n" + OFF_87, OFF_87 + "\n" + GOOD):
+        failures = measure.guard_failures(measure.read_guard_lines(text))
+        assert [f.split(":")[0] for f in failures] == ["ph4"]
+
+
+def test_guard_fails_low_bias_ok_and_starved_currents():
+    text = "guard p bias_ok 1.5 vdd 1.8 ib_gate 0.4e-6 ie_pnp 5e-6"
+    failures = measure.guard_failures(measure.read_guard_lines(text))
+    assert len(failures) == 3
+    assert any("BIAS_OK" in f for f in failures)
+    assert any("ib_gate" in f for f in failures) and any("ie_pnp" in f for f in failures)
+
+
+def test_guard_follows_vref():
+    # 5/12 of a 1.18 V reference is 0.4917 V, so 0.5 V there is 8.3 mV off
+    failures = measure.guard_failures(measure.read_guard_lines("guard p vds 0.5 vref 1.18"))
+    assert len(failures) == 1
+
+
+@pytest.mark.parametrize("text", [
+    "guard ph7 vds nan vref 1.2",
+    "guard ph7 vds 0.5 vref",
+    "guard ph7 vds 0.5 vref 1.2x",
+    "guard ph7 vds 0.5",
+    "guard ph7 temperature 27",
+    "guard ph7 vds 0.5 vref 1.2\nguard ph7 vds 0.5 vref 1.2",
+])
+def test_garbled_guard_lines_fail(text):
+    with pytest.raises(measure.MeasureError):
+        measure.guard_failures(measure.read_guard_lines(text))
+
+
+def test_guard_command_needs_every_point(tmp_path, capsys, monkeypatch):
+    (tmp_path / "run.log").write_text("ngspice\n" + GOOD + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["guard", "--points", "ph7"]) == 0
+    assert "working_points_checked = 1" in capsys.readouterr().out
+    assert measure.main(["guard", "--points", "ph4,ph7"]) == 1
+    (tmp_path / "run.log").write_text(OFF_87 + "\n")
+    assert measure.main(["guard", "--points", "ph4"]) == 1
+    (tmp_path / "run.log").unlink()
+    assert measure.main(["guard", "--points", "ph4"]) == 1
