@@ -50,7 +50,7 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	for config in signoff/lugtec.toml signoff/pnp_core.toml signoff/summer.toml; do \
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config || exit 1; done
 
 # layout pictures for the docs, with KLayout's Python module
