@@ -52,13 +52,21 @@ range is shown.
 | Supply | 1.62 to 1.98 V |
 | Temperature | 0 to 65 C |
 | VREF | 1.2 V, source resistance up to 100 ohm as benched, TC at most 28 ppm/C (below) |
+| VREF noise, 0.1 to 10 Hz | at most 9.3 uV rms (3 uV/sqrt(Hz) if white), adding 10% to the output noise |
+| VREF ripple, 0.1 Hz to 1 MHz | at most 20 uV peak to peak (29 uV at VOUT) |
 | Clock | 1 MHz, VDD levels |
 | EN | raised after VDD is in range, or tied to VDD |
 | VREF at power-up | valid before VDD reaches 1.3 V |
 
 The output follows VREF at 1.46 V/V, so the 22.7 uA VREF current in a 100 ohm source moves VOUT
 by about 3.3 mV. This shift is included in every figure below. A VREF TC of 28 ppm/C keeps the
-reference's share of the output drift at 0.05 mV/C, a quarter of the 0.2 mV/C residual TC. When
+reference's share of the output drift at 0.05 mV/C, a quarter of the 0.2 mV/C residual TC.
+The same gain carries the reference's noise and ripple to the output, where 1 mV on VREF reads
+as 0.028 pH. The chain's own output noise from 0.1 to 10 Hz is at least 29.6 uV rms over the
+corners (noise table below), so VREF noise adds 10% to it at 0.458 x 29.6 uV / 1.463 = 9.3 uV rms
+in that band, which is 3 uV/sqrt(Hz) for white noise. Ripple passes with the same gain up to the
+chain's bandwidth (0.75 to 1.05 MHz); 20 uV peak to peak on VREF gives 29 uV at VOUT, about the
+output's own 0.1 to 10 Hz noise. When
 EN is tied to VDD, the calibration ends at about VDD = 1.58 V on a 1.8 mV/us ramp, and the output
 after the supply settles differs from that of an EN step by at most 0.73 mV (`make slow-ramp`,
 in the Lugtec overview, "Records outside CI").
