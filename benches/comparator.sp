@@ -40,8 +40,12 @@ VCLK clk 0 PULSE({vdd} 0 0.5u 10n 10n 490n 1u)
 VEN cmp_en 0 PWL(0 {vdd} 212u {vdd} 212.01u 0)
 
 * The latch decides within 2 ns of its tail turning on. This source only places time points
-* every 0.5 ns through each decision, since a coarser step there flips decisions.
-VMARK mark 0 PWL(0 0 0.504u 0 0.5045u 0 0.505u 0 0.5055u 0 0.506u 0 0.5065u 0 0.507u 0 0.5075u 0
+* every 0.5 ns through each decision and through each reset, since a coarser step there flips
+* the latch. A 1.7 ns step over the reset jumped it to its other state and cleared OUT for a
+* cycle, which read as 1 mV of offset at ff, 1.98 V, 65 C.
+VMARK mark 0 PWL(0 0 0.002u 0 0.0025u 0 0.003u 0 0.0035u 0 0.004u 0 0.0045u 0 0.005u 0 0.0055u 0
++ 0.006u 0 0.0065u 0 0.007u 0 0.0075u 0 0.008u 0 0.0085u 0 0.009u 0 0.0095u 0 0.01u 0 0.0105u 0
++ 0.011u 0 0.0115u 0 0.012u 0 0.504u 0 0.5045u 0 0.505u 0 0.5055u 0 0.506u 0 0.5065u 0 0.507u 0 0.5075u 0
 + 0.508u 0 0.5085u 0 0.509u 0 0.5095u 0 0.51u 0 0.5105u 0 0.511u 0 0.5115u 0 0.512u 0 0.5125u 0
 + 0.513u 0 0.5135u 0 0.514u 0 1u 0) r=0
 RMARK mark 0 1k
@@ -98,6 +102,21 @@ meas tran vup find vin at=tup > /dev/null
 meas tran vdn find vin at=tdn > /dev/null
 let offset = 1000 * (vup + vdn) / 2
 echo "offset_mv = $&offset"
+
+* The same two decisions read just before the falling CLK edge that made them, before the
+* latch's kickback reaches INN through its 28 k source
+let edge_up = floor((tup - 0.5u) / 1u) * 1u + 0.5u - 2n
+let edge_dn = floor((tdn - 0.5u) / 1u) * 1u + 0.5u - 2n
+meas tran vup_edge find vin at=edge_up > /dev/null
+meas tran vdn_edge find vin at=edge_dn > /dev/null
+meas tran vcm_up_edge find v(vcm) at=edge_up > /dev/null
+meas tran vcm_up_out find v(vcm) at=tup > /dev/null
+let offset_edge = 1000 * (vup_edge + vdn_edge) / 2
+let kick = 1000 * (vcm_up_out - vcm_up_edge)
+let delay = (tup - edge_up) * 1e9
+echo "offset_edge_mv = $&offset_edge"
+echo "vcm_kick_at_out_mv = $&kick"
+echo "decision_delay_ns = $&delay"
 
 * supply current of the cell, EN high and EN low
 meas tran ion avg i(vddc) from=10u to=200u > /dev/null

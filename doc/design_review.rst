@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
 plan and hunted for faults they could show by hand calculation. A second reading of the plan raised
 two more cases (S1 and S2), and the change made for them was itself reviewed the same way (S3 to S10).
 A reading of the first whole chain raised R10 to R13, and the plan for the drawn core and the model
-raised P1 to P5.
+raised P1 to P5. A reading of the finished chain raised D1 to D4 and H1, and the plan for the
+drawn front end raised Q1, Q3 and Q5.
 Each case below is kept with its fix and the bench or run that covers it. "Open" means the case is
 still listed in ``signoff/pending``.
 
@@ -238,3 +239,81 @@ still listed in ``signoff/pending``.
      - pnp_dc's VT goes into the real summer in run mode, VCM from the ladder; an unloaded copy on
        its own bias_gen still gives R1||R2.
      - pnp_dc, every corner.
+   * - D1
+     - medium
+     - The offset rows hold the summer's inputs at VCM, so the run-mode gain mismatch (Ri against Rf
+       in 0.35 um units, Rt against Rt') and the CVCC offset never reach them, while V_G and V_T sit
+       0.25 V and 0.17 V from VCM at pH 7.
+     - A printed row of VOUT at pH 7 in run mode after each seed's own calibration, less the chain
+       with no mismatch (both simulated in the same run), and beside it the summer's own share:
+       VOUT less VCM plus each path's nominal gain times (VCM less that path's input), with every
+       input measured at the seed, against the same at no mismatch.
+     - ``vout_spread`` (project rows ``vout_spread_ph7`` and ``summer_share_ph7``), 20 seeds at tt.
+   * - D2
+     - medium
+     - A DC bench can read a false operating point: ``sens`` had no guard, the others checked only
+       bias currents, and a fallback to a transient operating point once left the ISFET drain 87 mV
+       off.
+     - Every DC and operating-point deck prints a guard line for each named working point (Vds,
+       VREF, BIAS_OK and VDD, every bias current it can see), and its post step fails the run,
+       naming the point, when Vds is more than 5 mV from 5/12 VREF, BIAS_OK is under 0.9 VDD, a bias
+       current is under its floor, or a planned point is missing. ``sens`` sees no bias current
+       inside the core, so BIAS_OK stands for them there.
+     - ``sens``, ``cvcc_dc`` (pH 4, 7, 10, 0 and 65 C), ``cvcc_loop``, ``summer_loop``, ``pnp_dc``;
+       the cell-alone benches check their fixture's bias. tests/test_measure.py: a drain 87 mV off
+       fails, the 5 mV band either side, the off point named in either order, low BIAS_OK, starved
+       currents, garbled lines and a missing point.
+   * - D3
+     - low
+     - The comparator read 1.04 mV of systematic offset at ff, 1.98 V, 65 C with high passives,
+       untraced. The bench read the input where OUT crosses VDD/2, when kickback may still sit on
+       the 28 kohm INN side.
+     - The bench also reads the input 2 ns before the deciding CLK edge, and both readings agreed
+       (1.039 and 1.049 mV), so kickback at the reading was not the cause. The figure was a
+       simulation artifact: on the falling ramp ngspice crossed a latch reset in one 1.7 ns step,
+       the latch jumped state within it and cleared OUT for a cycle, which the bench took as the
+       low decision. With time points every 0.5 ns through each reset as well as each decision the
+       offset there is 0.03 mV (0.00 mV before the edge), and the other crossings move by less
+       than 0.01 mV. The cell needs no change (design notes).
+     - ``comparator`` (offset_mv and offset_edge_mv) at that crossing, ``make crossings``.
+   * - D4
+     - low
+     - VREF reaches VOUT at 1.46 V/V, so 1 mV on VREF reads as 0.028 pH, and the datasheet gave its
+       TC limit but no noise or ripple limit.
+     - The datasheet states VREF noise from 0.1 to 10 Hz of at most 9.3 uV rms (adding 10% to the
+       output noise) and ripple up to 1 MHz of at most 20 uV peak to peak.
+     - Lugtec datasheet, operating conditions; the noise and VREF-sensitivity figures of ``make
+       datasheet``.
+   * - H1
+     - low
+     - At sf, 1.62 V, 0 C the function bench named its pH 7 plateau "6.99" and printed no
+       vout_ph7_v, with no error.
+     - Plateaus take the name of the nearest planned pH (4, 7, 10) within 0.05, and a planned level
+       with no plateau fails the measurement.
+     - tests/test_measure.py: a 6.99 plateau is named 7, a 6.8 plateau leaves pH 7 missing and
+       fails, every planned level is printed.
+   * - Q1
+     - high
+     - Once the gate amplifier is drawn, a fault that patches its schematic alone either fails LVS
+       (no catch) or leaves the simulated extraction, and pm_gate, unchanged.
+     - The fault keeps 2 of the 20 Miller units in the schematic and in the layout script alike,
+       and the fault entry draws the layout again (``build = "make layout"``), so LVS matches and
+       the margin falls.
+     - ``gate_miller_tenth`` in ``signoff/lugtec.toml`` (pm_gate); on the cell alone the margin
+       falls to -34.8 to -33.0 degrees.
+   * - Q3
+     - medium
+     - A guard on every DC point would fail the model bench's wide pH sweep, which looks for where
+       the CVCC stops holding; a cell-alone bench has no BIAS_OK.
+     - Guards sit on named working points only. The model bench's span sweep runs from pH -30 to
+       40 on purpose and says so; its other runs check every point. Cell-alone benches check the
+       bias current of their fixture.
+     - ``model``; ``summer_alone``, ``pnp_core_vt`` and the three new cell-alone benches.
+   * - Q5
+     - medium
+     - A layout key committed for a cell whose own configuration fails turns every chain row red,
+       and four layouts and two redraws do not fit one stage.
+     - The two CVCC amplifiers and the comparator are drawn in this stage, each landing in its own
+       commit with its passing configuration and its layout key together; the other redraws move
+       to the stage that assembles the macro.
+     - ``signoff/cvcc_src_amp.toml``, ``signoff/cvcc_gate_amp.toml``, ``signoff/comparator.toml``.

@@ -45,10 +45,13 @@ with slow devices against low resistors and capacitors (3.7 degrees above the 55
 and the gate loop with slow devices and low passives (5 degrees). Both move with the loop's
 crossover, which rises when the resistors and capacitors are low.
 
-The comparator reads 1.04 mV of offset with fast devices against high resistors and capacitors,
-against 0.1 mV elsewhere, with no mismatch drawn. The cause was not isolated. It adds to the
-offset left after calibration, well inside the +-3 mV of that row, so nothing was changed. The comparator_sigma row is judged at the
-typical corner on 20 seeds and does not see it.
+The comparator read 1.04 mV of offset with fast devices against high resistors and capacitors,
+against 0.1 mV elsewhere, with no mismatch drawn. That figure was a step-size artifact of the
+bench: ngspice crossed a latch reset in one 1.7 ns step and cleared OUT for a cycle, which the
+bench took as a decision. With time points through every reset the offset there reads 0.03 mV,
+and the other crossings move by less than 0.01 mV (design notes, "Comparator offset at fast,
+hot, high passives"; comparator bench at the five corners on the deck of commit da7e860 with
+the reset time points added).
 
 The residual TC is largest with slow devices against low resistors, where the pnp emitter
 current (13.7 uA) and the ISFET bias (11.9 uA) are both high. It stays under a third of the

@@ -225,3 +225,38 @@ and VDD + 20 mV) and fails on any that is off. The output-range run is the one e
 its V_G source at 0 V leaves the CVCC 12.5 mV off at ss_cold while the summer's output end does
 not depend on it. With these changes ss_cold reads 0.17 mV (`signoff sim signoff/lugtec.toml model
 --corner ss_cold`).
+
+## Latch-up taps in the drawn CVCC amplifiers
+Both amplifiers first failed Magic's latch-up rules. In the source amplifier the middle fingers
+of the input pair sat more than 15 um from an n tap (LU.3), since each pair row had taps only at
+its ends, so each row now has a third tap column at its centre and is drawn as two ABBA groups of
+eight fingers. In the gate amplifier the middle units of the fifteen-unit bias row sat more than
+15 um from a p tap (LU.2), so a tap now stands every three or four units.
+
+## Fixtures of the drawn CVCC amplifiers
+The cell-alone benches stand a kit nfet in for the ISFET. A stand-in sized only for 10 uA at
+0.5 V has a gm/ID near 16 and reads about 4 degrees more source-follower margin than the ISFET
+model, whose gm/ID is near 10, so the source amplifier's stand-in is 2/1 and the gate
+amplifier's 4/1 (128 uS at 10 uA against the sensor's 125 uS). VSREF and VDREF come from the
+ladder's own 24 units, whose taps have 26 k and 22 k of source resistance. In the gate fixture a
+voltage source in series with the stand-in's gate shifts its threshold so that REFE sits at 0.84,
+1.00 and 1.16 V, the three pH points.
+
+## Comparator offset at fast, hot, high passives
+At ff, 1.98 V, 65 C with high resistors and capacitors the comparator testbench reported 1.04 mV
+of offset, against 0.08 mV at tt. This is not an offset of the comparator. On the falling ramp OUT
+dropped for one cycle at the reset (rising CLK edge) at 124 us and again at 148 us, well before
+the real low decision at 158.5 us, so the bench read the falling trip point as 2.02 mV.
+
+In those cycles the simulator crossed the reset in a single 1.7 ns step, and the latch jumped to
+its other state within that step (ob from 1.98 V to 0.27 V while clke was still at 1.66 V). That
+pulsed rst and cleared the SR latch.
+
+With time points every 0.5 ns from 2 ns to 12 ns after each rising CLK edge, ob only rises
+slightly above VDD during the same reset, and the offset at this corner is 0.03 mV (0.00 mV read 2
+ns before the deciding edge). The figures at tt and at the other three crossing corners move by
+less than 0.01 mV.
+
+With these time points INP behind 28 k like INN gives -0.04 mV, so the unequal source impedances
+do not matter at this corner. The cell needs no change, but the testbench must place fine time
+points through every reset as well as through every decision.
