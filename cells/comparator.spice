@@ -13,13 +13,40 @@ XKN2 clke enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.14
 XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/ID 20 at 2 uA, low Vgs for tail headroom
 XMG nbias EN IB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes the mirror gate, no current
 XMD nbias enb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the tail off when EN is low
-XMT ptail nbias VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=2 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 4 x IB = 8 uA
+XMTa ptail nbias VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 x IB = 8 uA, four units of XMB drawn around it
+XMTb ptail nbias VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMTc ptail nbias VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMTd ptail nbias VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * preamp, gain = (gm/ID) I R, about 15
-XM1 neg INP ptail VSS sky130_fd_pr__nfet_01v8 W=80 L=2.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ gm/ID 23 at 4 uA, WL 200 for 0.34 mV pair sigma
-XM2 pos INN ptail VSS sky130_fd_pr__nfet_01v8 W=80 L=2.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ matched to XM1
-XRL1 VDD neg VSS sky130_fd_pr__res_high_po w=0.69 l=360 $ 170 k, 0.68 V drop keeps the latch inputs near 1 V
-XRL2 VDD pos VSS sky130_fd_pr__res_high_po w=0.69 l=360 $ matched to XRL1
+XM1a neg INP ptail VSS sky130_fd_pr__nfet_01v8 W=20 L=2.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/ID 23 at 4 uA, WL 200 for 0.34 mV pair sigma; four fingers in a quad with XM2
+XM1b neg INP ptail VSS sky130_fd_pr__nfet_01v8 W=20 L=2.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM1c neg INP ptail VSS sky130_fd_pr__nfet_01v8 W=20 L=2.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM1d neg INP ptail VSS sky130_fd_pr__nfet_01v8 W=20 L=2.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM2a pos INN ptail VSS sky130_fd_pr__nfet_01v8 W=20 L=2.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to XM1
+XM2b pos INN ptail VSS sky130_fd_pr__nfet_01v8 W=20 L=2.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM2c pos INN ptail VSS sky130_fd_pr__nfet_01v8 W=20 L=2.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM2d pos INN ptail VSS sky130_fd_pr__nfet_01v8 W=20 L=2.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XRL1_1 VDD rn1 VSS sky130_fd_pr__res_high_po_0p69 w=0.69 l=36 $ ten 36 um units, the former single 360 um strip split (0.66 V drop at tt in both), which keeps the latch inputs near 1.1 V; interdigitated with XRL2, mirrored
+XRL1_2 rn1 rn2 VSS sky130_fd_pr__res_high_po_0p69 w=0.69 l=36
+XRL1_3 rn2 rn3 VSS sky130_fd_pr__res_high_po_0p69 w=0.69 l=36
+XRL1_4 rn3 rn4 VSS sky130_fd_pr__res_high_po_0p69 w=0.69 l=36
+XRL1_5 rn4 rn5 VSS sky130_fd_pr__res_high_po_0p69 w=0.69 l=36
+XRL1_6 rn5 rn6 VSS sky130_fd_pr__res_high_po_0p69 w=0.69 l=36
+XRL1_7 rn6 rn7 VSS sky130_fd_pr__res_high_po_0p69 w=0.69 l=36
+XRL1_8 rn7 rn8 VSS sky130_fd_pr__res_high_po_0p69 w=0.69 l=36
+XRL1_9 rn8 rn9 VSS sky130_fd_pr__res_high_po_0p69 w=0.69 l=36
+XRL1_10 rn9 neg VSS sky130_fd_pr__res_high_po_0p69 w=0.69 l=36
+XRL2_1 VDD rp1 VSS sky130_fd_pr__res_high_po_0p69 w=0.69 l=36 $ matched to XRL1
+XRL2_2 rp1 rp2 VSS sky130_fd_pr__res_high_po_0p69 w=0.69 l=36
+XRL2_3 rp2 rp3 VSS sky130_fd_pr__res_high_po_0p69 w=0.69 l=36
+XRL2_4 rp3 rp4 VSS sky130_fd_pr__res_high_po_0p69 w=0.69 l=36
+XRL2_5 rp4 rp5 VSS sky130_fd_pr__res_high_po_0p69 w=0.69 l=36
+XRL2_6 rp5 rp6 VSS sky130_fd_pr__res_high_po_0p69 w=0.69 l=36
+XRL2_7 rp6 rp7 VSS sky130_fd_pr__res_high_po_0p69 w=0.69 l=36
+XRL2_8 rp7 rp8 VSS sky130_fd_pr__res_high_po_0p69 w=0.69 l=36
+XRL2_9 rp8 rp9 VSS sky130_fd_pr__res_high_po_0p69 w=0.69 l=36
+XRL2_10 rp9 pos VSS sky130_fd_pr__res_high_po_0p69 w=0.69 l=36
 
 * The latch kicks pos and neg by a few hundred mV as its tail turns on, and INP and INN
 * reach them through Cgd with unequal source impedances. These caps shrink the kick and its
@@ -32,7 +59,8 @@ XCN neg VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF
 XCI INN VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF
 
 * latch, reset while clke is low
-XLT ltail clke VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak tail, so the input pair integrates its difference before regeneration
+XLTa ltail clke VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak tail in two halves that mirror about the latch axis, so the input pair integrates its difference before regeneration
+XLTb ltail clke VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XLA da pos ltail VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ WL 4, its offset divided by the preamp gain
 XLB db neg ltail VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XLA
 XLC oa ob da VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cross-coupled, L=0.5 for matching

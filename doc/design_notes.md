@@ -260,3 +260,24 @@ less than 0.01 mV.
 With these time points INP behind 28 k like INN gives -0.04 mV, so the unequal source impedances
 do not matter at this corner. The cell needs no change, but the testbench must place fine time
 points through every reset as well as through every decision.
+
+## Comparator decisions flipped by the integration tolerance
+On the cell-alone bench at tt, with a 0.5 ns maximum step and ngspice's default trtol, every
+decision at +-1 mV came out the wrong way, while ss_cold and ff_hot were right. The latch settles
+in about 1 ns after its tail turns on, so only two or three time points fall inside the regeneration.
+With `option trtol=1` the decisions agree with a 0.1 ns step, at a small cost in run time, so
+benches/comparator_alone.sp sets it before its transient.
+
+## Comparator latch wiring must mirror
+The first layout of the comparator routed the latch with the library's channel levels. The
+extraction left oa and ob 20.4 and 22.6 fF and da and db 8.3 and 6.2 fF, and the latch then
+answered high on every decision at +-1 mV, which is an input offset above 1 mV. The cell now
+routes with mirror-aware levels (a pair of nets whose spans clear each other share one level), and
+the outputs oa and ob each run to a column on their own side. Only one crossing is needed for the
+cross-coupling, between the two latch rows, and there oa jogs across the axis on metal3 and ob on
+metal1. The extracted oa and ob now read 36.36 and 36.39 fF and da and db 8.39 fF each, and
+every decision at +-0.2 mV is right at all three corners.
+
+The load resistors are ten 36 um units each, which keeps their total length of 360 um, and the
+preamp drop stays 0.66 V at tt, as with one strip. Units of 32.76 um, sized for the heads' share,
+gave 0.60 V, so the length was kept.
