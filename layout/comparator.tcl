@@ -153,21 +153,7 @@ proc fits {occupied a b} {
 }
 
 proc levels {terms exits} {
-    set spans [dict create]
-    foreach t $terms {
-        lassign $t net x
-        if {[dict exists $spans $net]} {
-            lassign [dict get $spans $net] a b
-            dict set spans $net [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
-        } else {
-            dict set spans $net [list $x $x]
-        }
-    }
-    foreach {net x} $exits {
-        if {![dict exists $spans $net]} continue
-        lassign [dict get $spans $net] a b
-        dict set spans $net [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
-    }
+    set spans [spans_of $terms $exits]
     set order [lsort -real -index 1 [lmap {n s} $spans {list $n [lindex $s 0] [lindex $s 1]}]]
     set occupied {}
     set level [dict create]

@@ -63,7 +63,8 @@ set ::pitch 0.6
 set ::exits [dict create]
 set ::tracks {}
 
-proc levels {terms exits} {
+# each net's span along a channel, from its terminals and its exits: {net {from to} ...}
+proc spans_of {terms exits} {
     set spans [dict create]
     foreach t $terms {
         lassign $t net x
@@ -79,6 +80,11 @@ proc levels {terms exits} {
         lassign [dict get $spans $net] a b
         dict set spans $net [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
     }
+    return $spans
+}
+
+proc levels {terms exits} {
+    set spans [spans_of $terms $exits]
     set order [lsort -real -index 1 [lmap {n s} $spans {list $n [lindex $s 0] [lindex $s 1]}]]
     set ends {}
     set level [dict create]
