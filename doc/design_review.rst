@@ -262,7 +262,10 @@ still listed in ``signoff/pending``.
      - ``sens``, ``cvcc_dc`` (pH 4, 7, 10, 0 and 65 C), ``cvcc_loop``, ``summer_loop``, ``pnp_dc``;
        the cell-alone benches check their fixture's bias. tests/test_measure.py: a drain 87 mV off
        fails, the 5 mV band either side, the off point named in either order, low BIAS_OK, starved
-       currents, garbled lines and a missing point.
+       currents, garbled lines and a missing point. The model bench guards every transistor point
+       it reads; in the clean-clone CI run of a5ca2ec that guard failed its summer deck at ss_cold
+       and ff_hot, and the deck now settles every point (Design notes, "Unsettled CVCC in the
+       model bench's summer deck"; CI run of 95ee42b).
    * - D3
      - low
      - The comparator read 1.04 mV of systematic offset at ff, 1.98 V, 65 C with high passives,

@@ -36,40 +36,43 @@ reads +52 mV/pH.
 ## Results
 
 The figures below come from the `signoff run` of each configuration that `.ci/run` made in a clean
-clone of commit 882f72c (every transistor figure equal to that of the runs of 3e4a20a and 34aea88), over the three corners (tt 1.8 V 27 C; ss_cold ss 1.62 V 0 C, resistors and
-capacitors high; ff_hot ff 1.98 V 65 C, low). pnp_core and the summer are simulated from their
-extracted layouts (capacitance only) in every bench of the chain. The other blocks are
-transistor-level schematics with junction areas and 20 fF of estimated wiring on each net between
-schematic blocks; a net from a drawn cell to one other block carries only the wiring extracted
-inside the drawn cell, since its route between the blocks is not drawn. Mismatch rows take 20 fixed seeds at tt.
+clone of commit 95ee42b, over the three corners (tt 1.8 V 27 C; ss_cold ss 1.62 V 0 C, resistors
+and capacitors high; ff_hot ff 1.98 V 65 C, low). Five cells are simulated from their extracted
+layouts (capacitance only) in every bench of the chain: pnp_core, the summer, both CVCC
+amplifiers and the comparator. Bias_gen, the reference ladder and the trim DAC are
+transistor-level schematics with junction areas, and every net between blocks carries 20 fF of
+estimated wiring besides what is extracted inside the drawn cells, since no route between the
+blocks is drawn. Mismatch rows take 20 fixed seeds at tt.
 
 | Row | Limit | Worst (where) | Range over corners |
 |---|---|---|---|
-| Sensitivity, pH 4 to 10 at 25 C (sens) | 51.48 to 52.52 mV/pH | 51.942 (ss_cold) | 51.942 to 51.991 |
-| Residual TC at pH 7, 0 to 65 C, typical (tc) | 0.2 mV/C | 0.0193 (tt) | |
-| Residual TC at pH 7, every corner (tc) | 0.35 mV/C | 0.0361 (ff_hot) | 0.0193 to 0.0361 |
-| Residual TC after extraction, stretch (tc) | 0.2 mV/C | 0.0361 (ff_hot) | 0.0193 to 0.0361 |
-| Residual TC with the 26 C code held (tc, printed) | | 0.0377 (ff_hot) | 0.0193 to 0.0377 |
-| Offset after calibration, 20 seeds (offset) | +-3 mV | 1.142 (seed 8) | -0.460 to 1.142 |
+| Sensitivity, pH 4 to 10 at 25 C (sens) | 51.48 to 52.52 mV/pH | 51.943 (ss_cold) | 51.943 to 51.991 |
+| Residual TC at pH 7, 0 to 65 C, typical (tc) | 0.2 mV/C | 0.0165 (tt) | |
+| Residual TC at pH 7, every corner (tc) | 0.35 mV/C | 0.0376 (ff_hot) | 0.0165 to 0.0376 |
+| Residual TC after extraction, stretch (tc) | 0.2 mV/C | 0.0376 (ff_hot) | 0.0165 to 0.0376 |
+| Residual TC with the 26 C code held (tc, printed) | | 0.0377 (ff_hot) | 0.0194 to 0.0377 |
+| Offset after calibration, 20 seeds (offset) | +-3 mV | 1.670 (seed 14) | -0.513 to 1.670 |
 | Offset before calibration, 20 seeds (offset, printed) | | 8.91 | -4.28 to 8.91 |
-| CVCC offset, 20 seeds (cvcc_dc, printed) | | -4.51 | -4.51 to 0.71 mV |
-| Comparator offset sigma, 20 seeds (comparator) | 1.0 mV | 0.436 | |
-| Enable to done, VOUT within 1 mV (startup) | 40 us | 32.4 (ss_cold, supply ramp) | 24.2 to 32.4 |
-| CVCC source loop phase margin, pH 4, 7, 10 (cvcc_loop) | 55 deg | 71.3 (ff_hot) | 71.3 to 74.4 |
-| CVCC gate loop phase margin, pH 4, 7, 10 (cvcc_loop) | 55 deg | 66.0 (ff_hot) | 66.0 to 68.2 |
-| ISFET Vds, pH 4 to 10 (cvcc_dc) | 0.495 to 0.505 V | 0.49874 (ff_hot) | 0.49874 to 0.49892 |
-| Summer phase margin, codes 0, 32, 63, run and tie (summer_loop) | 55 deg | 58.5 (ff_hot, tie) | 58.5 to 74.4 |
-| Bias start-up to 1% (bias_start) | 10 us | 8.41 (ss_cold, supply ramp) | 0.77 to 8.41 |
+| CVCC offset, 20 seeds (cvcc_dc, printed) | | -2.92 | -2.92 to 1.45 mV |
+| Comparator offset sigma, 20 seeds (comparator) | 1.0 mV | 0.494 | |
+| Enable to done, VOUT within 1 mV (startup) | 40 us | 32.5 (ss_cold, supply ramp) | 24.2 to 32.5 |
+| CVCC source loop phase margin, pH 4, 7, 10 (cvcc_loop) | 55 deg | 70.2 (ff_hot) | 70.2 to 73.1 |
+| CVCC gate loop phase margin, pH 4, 7, 10 (cvcc_loop) | 55 deg | 66.4 (ff_hot) | 66.4 to 68.8 |
+| ISFET Vds, pH 4 to 10 (cvcc_dc) | 0.495 to 0.505 V | 0.49879 (ff_hot) | 0.49879 to 0.49900 |
+| Summer phase margin, codes 0, 32, 63, run and tie (summer_loop) | 55 deg | 58.4 (ff_hot, tie) | 58.4 to 74.1 |
+| Bias start-up to 1% (bias_start) | 10 us | 8.42 (ss_cold, supply ramp) | 0.75 to 8.42 |
 | Whole chain slope at 25 C, typical (function) | 51.48 to 52.52 mV/pH | 51.987 (tt) | |
-| Whole chain slope at 25 C, every corner (function) | 51.48 to 52.52 mV/pH | 51.944 (ss_cold) | 51.944 to 51.992 |
+| Whole chain slope at 25 C, every corner (function) | 51.48 to 52.52 mV/pH | 51.930 (ss_cold) | 51.930 to 51.987 |
 | Supply current after calibration, tt (idd) | 250 uA (stretch 125) | 73.5 | |
-| ISFET Vds on 20 seeds (cvcc_dc, own row) | 0.495 to 0.505 V | 0.49547 (seed 10) | 0.49547 to 0.50073 |
+| ISFET Vds on 20 seeds (cvcc_dc, own row) | 0.495 to 0.505 V | 0.49707 (seed 10) | 0.49707 to 0.50146 |
 | BIAS_OK supply threshold, slow ramp (bias_monitor, own row) | 1.50 to 1.58 V | 1.549 (ss_cold) | 1.548 to 1.549 |
 | BIAS_OK in a forced collapse of the bias (bias_start, own row) | 0.1 V | 0.0031 (ss_cold) | 0.0012 to 0.0031 |
 | pnp emitter current over divider and load current (pnp_dc, own row) | at least 5 | 7.59 (ss_cold) | 7.59 to 9.27 |
-| Chain model against transistors, 9 points (model) | 2 mV | 0.1815 (tt, pH 10, 0 C) | 0.0585 to 0.1815 |
-| Uncorrected TC at pH 4, chain model (model, printed) | | 0.53254 (ss_cold) | 0.49071 to 0.53254 mV/C |
-| Uncorrected TC at pH 10, chain model (model, printed) | | 0.55555 (ff_hot) | 0.51243 to 0.55555 mV/C |
+| VOUT at pH 7 after each seed's calibration, less VOUT with no mismatch, 20 seeds (vout_spread, own row, printed) | | -4.30 | -4.30 to +3.34 mV |
+| The summer's own run-mode share of it (vout_spread, own row, printed) | | -6.58 | -6.58 to +6.41 mV |
+| Chain model against transistors, 9 points (model) | 2 mV | 0.0902 (ss_cold, pH 10, 65 C) | 0.0608 to 0.0902 |
+| Uncorrected TC at pH 4, chain model (model, printed) | | 0.53432 (ss_cold) | 0.48906 to 0.53432 mV/C |
+| Uncorrected TC at pH 10, chain model (model, printed) | | 0.55718 (ff_hot) | 0.51059 to 0.55718 mV/C |
 | SAR logic against the chain model, 142 cases (sar_bench) | 0 failures | 0 | |
 | SAR outputs unknown after reset, Icarus (sar_reset) | 0 | 0 | |
 | SAR logic on the stock sky130hd flow, routing and DRC (flow) | 0 violations | 0 | |
@@ -77,37 +80,69 @@ inside the drawn cell, since its route between the blocks is not drawn. Mismatch
 | SAR hold slack, slow and fast Liberty, 5% derate (flow) | 0 ns | 0.099 (fast) | |
 
 The five SAR rows are logic rows, measured once. The same run caught the four planted faults: a
-tenth of the gate amplifier's Miller capacitor (pm_gate, -38.2 deg at ff_hot), the summer's VTC pin
-on the VDREF tap (model_err, 48.8 to 49.6 mV), one divider unit of the drawn pnp_core wired into R1
-(LVS), and each trial's bit kept on the inverted comparator answer (sar_bench, 141 failures).
+tenth of the gate amplifier's Miller capacitor in its schematic and its layout alike (pm_gate,
+-38.0 deg at ff_hot), the summer's VTC pin on the VDREF tap (model_err, 48.8 to 49.7 mV), one
+divider unit of the drawn pnp_core wired into R1 (LVS), and each trial's bit kept on the inverted
+comparator answer (sar_bench, 141 failures).
 
-The CVCC offset spread is -4.51 to +0.71 mV over the 20 seeds, with a nominal -1.14 mV of which
-about 0.95 mV is the drop of the 22.7 uA VREF current in the bench's 100 ohm source. A spread
+The CVCC offset spread is -2.92 to +1.45 mV over the 20 seeds (sigma 1.10 mV, mean -0.93 mV);
+about 0.95 mV of the mean is the drop of VREF's 22.7 uA in the bench's 100 ohm source. A spread
 inside +-2.5 mV was the aim and is not met; it stays in `signoff/pending` with the sizings tried
-(Design notes, "CVCC offset spread with the real neighbours"). The block benches take their bias from bias_gen and are loaded by their
-real neighbours, so these figures include the chain's own loading of the reference ladder. The
-`ie_rule` row of pnp_dc (emitter current over the divider and summer load current, at least 5)
-reads 7.59 to 9.27 over the corners.
+(Design notes, "CVCC offset spread with the real neighbours"). The output spread at pH 7 (the
+vout_spread rows) is the chain's whole run-mode error after calibration: the summer's gain
+mismatch and the CVCC offset, which the offset rows, holding the summer's inputs at VCM, do not
+see. The summer's own share runs wider than the whole because it holds the summer's input offset,
+which each seed's calibration cancels through VTRIM, and VTRIM, measured at the seed, sits on the
+ideal side: over the 20 seeds the share follows the VTRIM shift (-16.4 to +26.6 mV), and the
+seeds with the widest shares (5, 8 and 20) have the largest shifts. The block benches take
+their bias from bias_gen and are loaded by their real neighbours, so these figures include the
+chain's own loading of the reference ladder.
 
 ### Drawn cells
 
-Both cells are laid out by short Magic scripts on the kit's device generators (`make layout`),
-pass the kit's KLayout deck and Magic's rules with no error, match their schematics in netgen, and
-are simulated from their extraction in their own configurations (same CI run).
+Five cells are laid out by short Magic scripts on one layout library (layout/lib.tcl: paint and
+via helpers, the kit's device generators, via stacks and guard rings through the kit's own
+procedures, rows of single-finger devices with channel routing, resistor arrays, boundary pins
+and supply straps), run by `make layout`. Every port is a metal3 pin whose outer side lies on the
+cell's boundary. Each cell passes the kit's KLayout deck and Magic's rules with no error, matches
+its schematic in netgen, and is simulated from its extraction (capacitance only) in every bench
+of the chain and in its own configuration, with one row on the cell alone fed by kit-device
+fixtures at the values that bias_gen and the cell's neighbours give at each corner.
 
-| Cell | Area | Row on the extracted cell alone | tt | ss_cold | ff_hot |
+| Cell | Area | Row on the extracted cell alone (bench) | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| pnp_core | 11,600 um2 | V_T slope, -1.418 +- 0.10 mV/C (pnp_core_vt) | -1.4126 | -1.4124 | -1.4120 |
-| summer | 23,442 um2 | loop phase margin, codes 0, 32, 63, run and tie, 55 deg (summer_alone) | 65.1 to 68.3 | 69.2 to 72.1 | 60.2 to 63.8 |
+| pnp_core | 11,819 um2 | V_T slope, -1.418 +- 0.10 mV/C (pnp_core_vt) | -1.4126 | -1.4124 | -1.4120 |
+| summer | 24,210 um2 | loop phase margin, codes 0, 32, 63, run and tie, 55 deg (summer_alone) | 65.0 to 68.2 | 69.2 to 72.0 | 60.2 to 63.7 |
+| cvcc_src_amp | 7,039 um2 | follower phase margin into an ISFET-like fixture at 10 uA -12%, nominal and +17%, 55 deg (cvcc_src_amp_alone) | 74.5 to 75.9 | 78.3 to 79.4 | 68.9 to 70.6 |
+| cvcc_gate_amp | 15,151 um2 | gate loop phase margin in its fixture at pH 4, 7 and 10, 55 deg (cvcc_gate_amp_alone) | 69.4 to 70.4 | 68.9 to 70.1 | 69.8 to 70.6 |
+| comparator | 14,463 um2 | wrong decisions, 16 at +-1 mV about 0.750 V, 0 (comparator_alone) | 0 | 0 | 0 |
+
+The areas are bounding boxes and the rows are simulated from each cell's extraction, in the same
+CI run of 95ee42b.
 
 pnp_core holds the four pnp in the middle of a 4 x 4 array whose outer ring is shorted dummies,
 and the 62 divider units in one row with R1's 12 units spread through R2's 50 and a dummy at each
 end (doc/pnp_core_layout.png). The summer has its input pair and loads in ABBA rows with dummies,
 the five changeover and Rf switches side by side, Rf, Ri, Rt, Ri' and Rt' interdigitated in one
 array of 40 units and Rtrim and Rtc in a second of 18 (doc/summer_layout.png). Each string keeps
-the schematic's unit lengths. The summing node carries 27.6 fF of extracted wiring, which costs
-about 3 degrees of phase margin against the schematic. The trim DAC and the other blocks stay
-schematic. The layout fault (one divider unit wired into R1 instead of R2) is caught by LVS.
+the schematic's unit lengths.
+
+The source amplifier's input pair is 16 fingers of 12/1 a side, drawn as a cross-coupled quad
+(ABBA over BAAB, with a tap column in the middle of each row) with dummies, in its own n-well
+tied to the tail; its mirror is interdigitated and Cc is four 17 um MIM units
+(doc/cvcc_src_amp_layout.png). The gate amplifier's pair is four 4/8 fingers a side in a quad
+with dummies, its mirror interleaved between dummies, and Cc twenty 17.22 um MIM units
+(doc/cvcc_gate_amp_layout.png). The comparator's preamp pair is four 20/2.5 fingers a side in a
+quad, its load strings ten 36 um units each, interdigitated, and the latch, its inverters and
+their wiring mirror-symmetric about one axis, so that kickback reaches both preamp outputs alike
+(the extracted oa and ob differ by 0.03 fF; doc/comparator_layout.png). Each schematic follows
+its drawn split with the same totals.
+
+The nets between a drawn cell and a schematic block keep their estimated 20 fF where the chain
+had it, since no net of the chain yet has every end drawn: bias_gen, the ladder, the trim DAC and
+the ISFET site stay schematic. The layout fault (one divider unit wired into R1 instead of R2)
+is caught by LVS, and the gate amplifier's fault keeps 2 of its 20 Miller units in the schematic
+and the layout script alike, so that LVS matches and pm_gate fails.
 
 ### Chain model
 
@@ -176,6 +211,8 @@ the repair margin.
 ### Records outside CI
 
 These runs take minutes of CPU each, so they are make targets whose results are recorded here.
+Each names its commit, and every one of those commits predates the drawn CVCC amplifiers and
+comparator, which were schematics in these records; they have not been run again since.
 
 - `make tc-mismatch` (5 fixed seeds at tt, commit 80bcd86): residual TC 0.0116 to 0.0243 mV/C
   calibrated at each temperature, and 0.0182 to 0.0222 mV/C with the 26 C code held.
@@ -224,11 +261,12 @@ signoff/lugtec.toml cvcc_dc --corner tt`), and the term was not set again.
 Each bench once at tt with no mismatch, one after another (`make cpu-times` on commit 80bcd86, user
 plus system time of the sign-off command and its ngspice runs, each ngspice on one thread). The
 block benches now carry their real neighbours, so they cost several times what they did with
-stand-ins. In a clean clone of 882f72c on 8 cores, `.ci/run` took 18.7 min of wall time, of which
-the chain's specification check took 679 s and its three faults 392 s (the same run of 3e4a20a,
-before the model, logic and flow benches, took 8.0 min). The model bench takes 2 to 4 min of wall
-time at each corner with two runs at a time, sar_bench about 25 s and the flow about 85 s (`signoff
-sim` on one bench at tt); they are not in the table below, which predates them.
+stand-ins, and the table predates the drawn cells and the model, logic, flow and vout_spread
+benches. In a clean clone of 95ee42b on 8 cores, `.ci/run` took 25.4 min of wall time (1522 s),
+of which the chain's specification check took 950 s, its three faults 481 s, and the rest (installing, building, the
+tests and the five drawn cells' configurations) 91 s. The model bench takes 2.8 to 3.9 min of wall time
+at each corner with two runs at a time (`signoff sim signoff/lugtec.toml model --corner CORNER`),
+sar_bench about 25 s and the flow about 85 s (`signoff sim` on one bench at tt).
 
 | Bench | CPU (s) | Simulations |
 |---|---|---|
@@ -265,9 +303,10 @@ report reading, the datasheet plots, and the SAR logic in ngspice against a comp
 
     make test
 
-`make signoff` runs the whole sign-off: the chain (signoff/lugtec.toml) and the two drawn cells
-(signoff/pnp_core.toml, signoff/summer.toml). Rows not met and parts not built yet are listed in
-`signoff/pending`, with their reasons. `make layout` draws the two cells into build/layout, and
+`make signoff` runs the whole sign-off, every configuration in signoff/: the chain
+(signoff/lugtec.toml) and the five drawn cells (pnp_core, summer, cvcc_src_amp, cvcc_gate_amp and
+comparator, each in its own configuration). Rows not met and parts not built yet are listed in
+`signoff/pending`, with their reasons. `make layout` draws the five cells into build/layout, and
 `make layout-pictures` renders the pictures in doc/. The records that are too long for CI are make
 targets (Records outside CI): `model-records`, `calibration-record`, `datasheet` (with
 `MODEL_DRIFT=build/records/model_drift.csv` for the model's drift curves), `tc-mismatch`,
@@ -279,12 +318,12 @@ targets (Records outside CI): `model-records`, `calibration-record`, `datasheet`
 |---|---|
 | cells | one SPICE subcircuit a block |
 | levels | readout_core and lugtec_top, the ISFET site and the SAR link, included by the benches |
-| layout | the Magic scripts of pnp_core and the summer |
+| layout | the layout library (lib.tcl) and the Magic scripts of the five drawn cells |
 | models | the ISFET bench model and the chain model (Verilog-A) |
 | rtl | sar_cal and its d_cosim wrapper |
 | flow | the stock flow's settings for sar_cal: config.mk, the SDC, its hooks and the OpenSTA script |
 | benches | ngspice decks, the command benches and the measurement code |
-| scripts | the gm/ID sweep (`make gmid` writes build/gmid), CPU times, the layout pictures and the datasheet plots |
+| scripts | the gm/ID sweep (`make gmid` writes build/gmid), bench CPU times (bench_times.py), the layout pictures (layout_png.py) and the datasheet plots (datasheet_plots.py) |
 | signoff | the configurations, the locked limits and the pending list |
 | doc | the datasheet and its plots, the design review table, the design notes, the crossings record and the layout pictures |
 | tests | tests, their cases and the planted faults |

@@ -95,53 +95,55 @@ corrected to 55.5 mV/pH for 45 C it is 4.00.
 
 Every row of the specification and the project's own rows. Least and greatest are over the three
 corners (tt; ss_cold, ss at 1.62 V and 0 C with resistors and capacitors high; ff_hot, ff at 1.98
-V and 65 C, low) from the clean-clone CI run of commit 882f72c (Lugtec overview, "Results"), whose
-transistor figures equal those of the earlier run of 3e4a20a. Mismatch rows give the least and
-greatest over 20 fixed seeds at tt. Typical is tt from that run where it has a tt figure without
-mismatch, and otherwise from `signoff sim signoff/lugtec.toml BENCHES --corner tt --samples 0` on
-commit 568c3b6, whose cells, levels, layout scripts and chain decks are those of 882f72c.
+V and 65 C, low) from the clean-clone CI run of commit 95ee42b (Lugtec overview, "Results").
+Mismatch rows give the least and greatest over 20 fixed seeds at tt. Typical is tt from that run
+(the worst tt value where a row reads several points), and for the mismatch rows `signoff sim
+signoff/lugtec.toml offset cvcc_dc --corner tt --samples 0` on the same commit.
 
-"Transistors" means the schematic blocks with pnp_core and the summer simulated from their
-extracted layouts (capacitance only), which is how every chain and block bench holds them.
+"Transistors" means the schematic blocks with pnp_core, the summer, both CVCC amplifiers and the
+comparator simulated from their extracted layouts (capacitance only), which is how every chain
+and block bench holds them.
 
 | Row | Limit | Least | Typical | Greatest | Unit | From |
 |---|---|---|---|---|---|---|
-| Sensitivity, pH 4 to 10 at 25 C (sensitivity) | 51.48 to 52.52 | 51.942 | 51.986 | 51.991 | mV/pH | transistors |
-| Residual TC at pH 7, 0 to 65 C, typical (tc_typ) | at most 0.2 | | 0.0193 | | mV/C | transistors |
-| Residual TC at pH 7, every corner (tc_corners) | at most 0.35 | 0.0193 | 0.0193 | 0.0361 | mV/C | transistors |
-| Residual TC after extraction, stretch (tc_extracted_stretch) | at most 0.2 | 0.0193 | 0.0193 | 0.0361 | mV/C | transistors |
-| Offset after calibration, 20 seeds (offset_cal) | -3 to 3 | -0.460 | 0.419 | 1.142 | mV | transistors |
+| Sensitivity, pH 4 to 10 at 25 C (sensitivity) | 51.48 to 52.52 | 51.943 | 51.986 | 51.991 | mV/pH | transistors |
+| Residual TC at pH 7, 0 to 65 C, typical (tc_typ) | at most 0.2 | | 0.0165 | | mV/C | transistors |
+| Residual TC at pH 7, every corner (tc_corners) | at most 0.35 | 0.0165 | 0.0165 | 0.0376 | mV/C | transistors |
+| Residual TC after extraction, stretch (tc_extracted_stretch) | at most 0.2 | 0.0165 | 0.0165 | 0.0376 | mV/C | transistors |
+| Offset after calibration, 20 seeds (offset_cal) | -3 to 3 | -0.513 | 0.420 | 1.670 | mV | transistors |
 | Offset before calibration, 20 seeds (offset_precal) | printed | -4.28 | -0.338 | 8.91 | mV | transistors |
-| CVCC offset at pH 7, 20 seeds (cvcc_offset) | printed | -4.51 | -1.14 | 0.71 | mV | transistors |
-| Comparator offset sigma, 20 seeds (comparator_sigma) | at most 1.0 | | 0.436 | | mV | transistors |
-| Enable to done, VOUT within 1 mV (cal_time) | at most 40 | 24.2 | 24.3, 31.3 on a supply ramp | 32.4 | us | transistors |
-| CVCC source loop phase margin, pH 4 to 10 (pm_src) | at least 55 | 71.3 | 73.9 | 74.4 | deg | transistors |
-| CVCC gate loop phase margin, pH 4 to 10 (pm_gate) | at least 55 | 66.0 | 66.8 | 68.2 | deg | transistors |
-| ISFET Vds, pH 4 to 10 (vds) | 0.495 to 0.505 | 0.49874 | 0.49884 | 0.49892 | V | transistors |
-| Summer phase margin, codes 0, 32, 63, run and tie (pm_summer) | at least 55 | 58.5 | 64.2 | 74.4 | deg | transistors |
-| Bias start-up to 1% (bias_start) | at most 10 | 0.77 | 7.51 | 8.41 | us | transistors |
+| CVCC offset at pH 7, 20 seeds (cvcc_offset) | printed | -2.92 | -1.09 | 1.45 | mV | transistors |
+| Comparator offset sigma, 20 seeds (comparator_sigma) | at most 1.0 | | 0.494 | | mV | transistors |
+| Enable to done, VOUT within 1 mV (cal_time) | at most 40 | 24.2 | 24.3, 31.3 on a supply ramp | 32.5 | us | transistors |
+| CVCC source loop phase margin, pH 4 to 10 (pm_src) | at least 55 | 70.2 | 72.6 | 73.1 | deg | transistors |
+| CVCC gate loop phase margin, pH 4 to 10 (pm_gate) | at least 55 | 66.4 | 67.2 | 68.8 | deg | transistors |
+| ISFET Vds, pH 4 to 10 (vds) | 0.495 to 0.505 | 0.49879 | 0.49890 | 0.49900 | V | transistors |
+| Summer phase margin, codes 0, 32, 63, run and tie (pm_summer) | at least 55 | 58.4 | 64.0 | 74.1 | deg | transistors |
+| Bias start-up to 1% (bias_start) | at most 10 | 0.75 | 7.51 | 8.42 | us | transistors |
 | Whole chain slope at 25 C, typical (function_tt) | 51.48 to 52.52 | | 51.987 | | mV/pH | transistors and SAR logic |
-| Whole chain slope at 25 C, every corner (function_corners) | 51.48 to 52.52 | 51.944 | 51.987 | 51.992 | mV/pH | transistors and SAR logic |
+| Whole chain slope at 25 C, every corner (function_corners) | 51.48 to 52.52 | 51.930 | 51.987 | 51.987 | mV/pH | transistors and SAR logic |
 | Supply current after calibration (idd) | at most 250 | | 73.5 | | uA | transistors and SAR logic |
 | Supply current, stretch (idd_stretch) | at most 125 | | 73.5 | | uA | transistors and SAR logic |
-| Chain model against transistors, 9 points (model_err) | at most 2 | 0.0585 | 0.1815 | 0.1815 | mV | model and transistors |
-| Uncorrected TC at pH 4 (model_tc_ph4) | printed | 0.49071 | 0.51448 | 0.53254 | mV/C | model |
-| Uncorrected TC at pH 10 (model_tc_ph10) | printed | 0.51243 | 0.53165 | 0.55555 | mV/C | model |
+| Chain model against transistors, 9 points (model_err) | at most 2 | 0.0608 | 0.0748 | 0.0902 | mV | model and transistors |
+| Uncorrected TC at pH 4 (model_tc_ph4) | printed | 0.48906 | 0.51660 | 0.53432 | mV/C | model |
+| Uncorrected TC at pH 10 (model_tc_ph10) | printed | 0.51059 | 0.52952 | 0.55718 | mV/C | model |
 | SAR bench failures, 142 cases (logic_bench) | 0 | | 0 | | count | logic and model |
 | SAR reset test, unknown outputs (logic_reset) | 0 | | 0 | | count | logic |
 | Flow routing and DRC violations (flow_violations) | 0 | | 0 | | count | logic |
 | Flow setup slack, slow and fast, 5% derate (flow_setup_slack) | at least 0 | | 797.28 | | ns | logic |
 | Flow hold slack, slow and fast, 5% derate (flow_hold_slack) | at least 0 | | 0.0989 | | ns | logic |
 | BIAS_OK supply threshold, slow ramp (bias_ok_vdd) | 1.50 to 1.58 | 1.548 | 1.548 | 1.549 | V | transistors |
-| ISFET Vds, 20 seeds (vds_mismatch) | 0.495 to 0.505 | 0.49547 | 0.49884 | 0.50073 | V | transistors |
+| ISFET Vds, 20 seeds (vds_mismatch) | 0.495 to 0.505 | 0.49707 | 0.49890 | 0.50146 | V | transistors |
 | pnp emitter current over divider and load current (ie_rule) | at least 5 | 7.59 | 8.26 | 9.27 | x | transistors |
 | BIAS_OK after a forced bias collapse (bias_ok_collapse) | at most 0.1 | 0.0012 | 0.0024 | 0.0031 | V | transistors |
+| VOUT at pH 7 after each seed's calibration, less VOUT with no mismatch, 20 seeds (vout_spread_ph7) | printed | -4.30 | | 3.34 | mV | transistors and SAR logic |
+| The summer's own run-mode share of it (summer_share_ph7) | printed | -6.58 | | 6.41 | mV | transistors and SAR logic |
 
 The logic rows are measured once: the SAR bench and the reset test at no corner, and the flow
 script at the standard cells' slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, where
 setup is worst at slow and hold at fast. The model rows compare the chain model, fitted at each
 corner from that corner's block benches, with the transistor chain at the trim code that one
-calibrated start-up found there (31, 30 and 31).
+calibrated start-up found there (31, 30 and 32).
 
 ## Further figures
 
@@ -151,7 +153,9 @@ These come from `make datasheet` on commit 568c3b6, which runs the datasheet ben
     signoff sim benches/datasheet.toml ds_chain ds_ids ds_cvcc_loop ds_summer_loop \
         --corner tt,ss_cold,ff_hot --out build/signoff/datasheet -j 2
 
-It took 8.9 min of wall time on two cores (14.6 min of CPU). ds_chain powers the whole chain up
+It took 8.9 min of wall time on two cores (14.6 min of CPU). That commit predates the drawn
+front end: the two CVCC amplifiers and the comparator were schematics then, and these figures
+have not been run again with their extraction. ds_chain powers the whole chain up
 at pH 7 at the corner's temperature, reads the trim code found, and then runs the chain in run
 mode with that code held on its code lines for every other figure. The code lines follow VDD, as
 the logic's outputs do. Every figure is from transistors.
@@ -195,14 +199,29 @@ solver, because KLU breaks `.noise`.
 
 ## Drawn cells
 
-| Cell | Area | Run |
-|---|---|---|
-| pnp_core | 11,600 um2 | `signoff run signoff/pnp_core.toml` in the clean-clone CI run of 882f72c |
-| summer | 23,442 um2 | `signoff run signoff/summer.toml` in the clean-clone CI run of 882f72c |
+Five cells are drawn and simulated from their extraction in every chain bench. Bias_gen, the
+reference ladder and the trim DAC are schematics.
+
+| Cell | Area | Row on the cell alone | Run |
+|---|---|---|---|
+| pnp_core | 11,819 um2 | V_T slope, 0 to 65 C | `signoff run signoff/pnp_core.toml` |
+| summer | 24,210 um2 | loop phase margin, codes 0, 32, 63, run and tie | `signoff run signoff/summer.toml` |
+| cvcc_src_amp | 7,039 um2 | follower phase margin into an ISFET-like fixture | `signoff run signoff/cvcc_src_amp.toml` |
+| cvcc_gate_amp | 15,151 um2 | gate loop phase margin at pH 4, 7 and 10 | `signoff run signoff/cvcc_gate_amp.toml` |
+| comparator | 14,463 um2 | decisions on +-1 mV at 0.750 V | `signoff run signoff/comparator.toml` |
+
+The areas and rows come from the clean-clone CI run of commit 95ee42b (Lugtec overview, "Drawn
+cells"). Every port is a metal3 pin on the cell's boundary.
 
 ![pnp_core layout](pnp_core_layout.png)
 
 ![summer layout](summer_layout.png)
+
+![cvcc_src_amp layout](cvcc_src_amp_layout.png)
+
+![cvcc_gate_amp layout](cvcc_gate_amp_layout.png)
+
+![comparator layout](comparator_layout.png)
 
 The layout pictures are made by `make layout-pictures`.
 
