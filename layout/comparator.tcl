@@ -195,7 +195,7 @@ proc sided {terms} {
     }
 }
 
-proc band_of {terms} {band [lindex [levels $terms [exits_for [nets_of $terms]]] 0]}
+proc band_of {terms} {band [track_count $terms]}
 
 # ---------------------------------------------------------------------------
 # Side columns, innermost first, with the supply rails outside them
@@ -206,12 +206,8 @@ set right_nets {pos da oa.r set ob.r ptail clke INN OUT enb nbias}
 set res_pitch 1.5
 set pattern {D A B B A A B B A A B A B B A A B B A A B D}
 set inner [expr {max(14.0, [llength $pattern] * $res_pitch / 2.0) + 3.0}]
-set left_col [dict create]
-set right_col [dict create]
-set i 0
-foreach n $left_nets {dict set left_col $n [expr {-$inner - $i}]; incr i}
-set i 0
-foreach n $right_nets {dict set right_col $n [expr {$inner + $i}]; incr i}
+set left_col [column_xs $left_nets [expr {-$inner}] -1]
+set right_col [column_xs $right_nets $inner 1]
 set rail_x [expr {$inner + [llength $left_nets] + 0.8}]
 dict set left_col VSS [expr {-$rail_x}]
 
@@ -254,9 +250,8 @@ foreach r $rows {
     set gate [sided $gate]
     foreach t [supply_terms $sd] {via1 [lindex $t 1] $cy}
     lappend straps [list [lindex [lindex [supply_terms $sd] 0] 0] $cy]
-    channel ${name}_sd [signal_terms $sd] [exits_for [nets_of [signal_terms $sd]]] \
-        [expr {$cy + $sddir * ($h + 0.3)}] $sddir
-    channel ${name}_g $gate [exits_for [nets_of $gate]] [expr {$cy - $sddir * ($h + 0.3)}] [expr {-$sddir}]
+    route_channel ${name}_sd [signal_terms $sd] [expr {$cy + $sddir * ($h + 0.3)}] $sddir
+    route_channel ${name}_g $gate [expr {$cy - $sddir * ($h + 0.3)}] [expr {-$sddir}]
 }
 
 # The cross-coupling: oa.l joins oa.r and ob.r joins ob.l between the latch rows. Each
@@ -359,9 +354,9 @@ foreach t [with_nets $bottom VDD] {
     via1 $x $vdd_strap
 }
 set bottom [without_nets $bottom VDD]
-channel loads_bottom $bottom [exits_for [nets_of $bottom]] [expr {$arr_bot - 0.3}] -1
+route_channel loads_bottom $bottom [expr {$arr_bot - 0.3}] -1
 set arr_top [expr {$arr_cy + $hl + 2.16}]
-set c_top [channel loads_top $top [exits_for [nets_of $top]] [expr {$arr_top + 0.3}] 1]
+set c_top [route_channel loads_top $top [expr {$arr_top + 0.3}] 1]
 lappend straps [list VDD $vdd_strap]
 
 # ---------------------------------------------------------------------------
@@ -408,7 +403,7 @@ foreach {name cx w net flip} $caps {
     lappend cterms [list $net $top_x [plate_down $top_x $cy $yplate] m3]
     lappend cterms [list VSS $bottom_x [plate_down $bottom_x [expr {$cy - $w / 2.0 + 1.0}] $yplate] m3]
 }
-channel caps $cterms [exits_for [nets_of $cterms]] [expr {$capbot - 0.3}] -1
+route_channel caps $cterms [expr {$capbot - 0.3}] -1
 
 columns
 

@@ -81,7 +81,6 @@ set hp 3.4
 set hn 2.9
 set hu 1.4
 
-proc count {terms} {lindex [levels $terms [exits_for [nets_of $terms]]] 0}
 proc reach {count} {expr {($count - 1) * $::pitch}}
 
 lassign [row_terms $prow $pxs 0 1 0] p_sd p_g
@@ -90,15 +89,15 @@ lassign [row_terms $pair_high $hxs 0 1 0] h_sd h_g
 lassign [row_terms $urow $uxs 0 -1 0] u_sd u_g
 
 set n_bottom 1.0
-set py [expr {$n_bottom + 0.8 + [reach [count $p_g]] + 0.3 + $hp}]
-set n_top [expr {$py + $hp + 0.3 + [reach [count $p_sd]] + 0.8}]
+set py [expr {$n_bottom + 0.8 + [reach [track_count $p_g]] + 0.3 + $hp}]
+set n_top [expr {$py + $hp + 0.3 + [reach [track_count $p_sd]] + 0.8}]
 set p_bottom [expr {$n_top + 2.5}]
-set ly [expr {$p_bottom + 0.8 + [reach [count $l_sd]] + 0.3 + $hn}]
-set gates_top [expr {$ly + $hn + 0.3 + [reach [count $l_g]]}]
-set hy [expr {$gates_top + 0.6 + [reach [count $h_g]] + 0.3 + $hn}]
-set p_top [expr {$hy + $hn + 0.3 + [reach [count $h_sd]] + 0.8}]
-set uy [expr {$p_top + 0.8 + [reach [count $u_sd]] + 0.3 + $hu}]
-set u_top [expr {$uy + $hu + 0.3 + [reach [count $u_g]]}]
+set ly [expr {$p_bottom + 0.8 + [reach [track_count $l_sd]] + 0.3 + $hn}]
+set gates_top [expr {$ly + $hn + 0.3 + [reach [track_count $l_g]]}]
+set hy [expr {$gates_top + 0.6 + [reach [track_count $h_g]] + 0.3 + $hn}]
+set p_top [expr {$hy + $hn + 0.3 + [reach [track_count $h_sd]] + 0.8}]
+set uy [expr {$p_top + 0.8 + [reach [track_count $u_sd]] + 0.3 + $hu}]
+set u_top [expr {$uy + $hu + 0.3 + [reach [track_count $u_g]]}]
 
 row_draw $prow $pxs $py 1.5 1
 row_draw $pair_low $lxs $ly 2.0 -1
@@ -110,14 +109,14 @@ lassign [row_terms $pair_low $lxs $ly -1 2.0] l_sd l_g
 lassign [row_terms $pair_high $hxs $hy 1 2.0] h_sd h_g
 lassign [row_terms $urow $uxs $uy -1 0.5] u_sd u_g
 
-channel ch0 $p_g [exits_for [nets_of $p_g]] [expr {$py - $hp - 0.3}] -1
-channel ch1 $p_sd [exits_for [nets_of $p_sd]] [expr {$py + $hp + 0.3}] 1
-channel ch2 $l_sd [exits_for [nets_of $l_sd]] [expr {$ly - $hn - 0.3}] -1
-channel ch3 $l_g [exits_for [nets_of $l_g]] [expr {$ly + $hn + 0.3}] 1
-channel ch4 $h_g [exits_for [nets_of $h_g]] [expr {$hy - $hn - 0.3}] -1
-channel ch5 $h_sd [exits_for [nets_of $h_sd]] [expr {$hy + $hn + 0.3}] 1
-channel ch6 $u_sd [exits_for [nets_of $u_sd]] [expr {$uy - $hu - 0.3}] -1
-channel ch7 $u_g [exits_for [nets_of $u_g]] [expr {$uy + $hu + 0.3}] 1
+route_channel ch0 $p_g [expr {$py - $hp - 0.3}] -1
+route_channel ch1 $p_sd [expr {$py + $hp + 0.3}] 1
+route_channel ch2 $l_sd [expr {$ly - $hn - 0.3}] -1
+route_channel ch3 $l_g [expr {$ly + $hn + 0.3}] 1
+route_channel ch4 $h_g [expr {$hy - $hn - 0.3}] -1
+route_channel ch5 $h_sd [expr {$hy + $hn + 0.3}] 1
+route_channel ch6 $u_sd [expr {$uy - $hu - 0.3}] -1
+route_channel ch7 $u_g [expr {$uy + $hu + 0.3}] 1
 
 # ---------------------------------------------------------------------------
 # Guard rings, each tied where its supply track crosses the left side
@@ -157,7 +156,7 @@ set strips [lmap c [lsearch -all [lrepeat $cc_nx x] x] {expr {$ax + $cc_w + 1.6 
 # trial terminals for the level count of the capacitor channel
 set cterms [list [list n1 $rzx 0 m1]]
 foreach x $strips {lappend cterms [list OUT $x 0 m3]}
-set cc_y [expr {$u_top + 0.6 + [reach [count $cterms]]}]
+set cc_y [expr {$u_top + 0.6 + [reach [track_count $cterms]]}]
 set ay [expr {$cc_y + 2.1}]
 
 box 0 0 0 0

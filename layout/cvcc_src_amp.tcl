@@ -9,9 +9,7 @@ source [file join [file dirname [info script]] lib.tcl]
 # reaches the boundary without crossing another net's metal3. OUT alone is on the right.
 
 set left_nets {VDD VSS IB INP INN tail n1 n2 pref}
-set left_col [dict create]
-set i 0
-foreach n $left_nets {dict set left_col $n [expr {0.5 + $i * 1.0}]; incr i}
+set left_col [column_xs $left_nets 0.5 1.0]
 set x0 [expr {[llength $left_nets] * 1.0 + 1.5}]
 
 # ---------------------------------------------------------------------------
@@ -94,7 +92,6 @@ set hn2 [expr {6 / 2.0 + 0.9}]
 set hpair [expr {12 / 2.0 + 0.9}]
 set hp [expr {5 / 2.0 + 0.9}]
 
-proc count {terms} {lindex [levels $terms [exits_for [nets_of $terms]]] 0}
 
 # terminal x only matters for the levels, so count them with a dummy y
 foreach {r dir} {n1 1 n2 -1 a 1 b -1 p 1} {
@@ -104,14 +101,14 @@ lappend n1_sd [list VSS $ring_x1 0 m1]
 lappend a_sd [list tail $ring_x1 0 m1]
 
 set pring_y1 0.0
-set ny1 [expr {$pring_y1 + 0.6 + [band [count $n1_g]] + $hn1}]
-set ny2 [expr {$ny1 + $hn1 + [band [count $n1_sd]] + [band [count $n2_sd]] + $hn2}]
-set pring_y2 [expr {$ny2 + $hn2 + [band [count $n2_g]] + 0.6}]
+set ny1 [expr {$pring_y1 + 0.6 + [band [track_count $n1_g]] + $hn1}]
+set ny2 [expr {$ny1 + $hn1 + [band [track_count $n1_sd]] + [band [track_count $n2_sd]] + $hn2}]
+set pring_y2 [expr {$ny2 + $hn2 + [band [track_count $n2_g]] + 0.6}]
 set nring_y1 [expr {$pring_y2 + 1.8}]
-set ay [expr {$nring_y1 + 0.6 + [band [count $a_g]] + $hpair}]
-set by [expr {$ay + $hpair + [band [count $a_sd]] + [band [count $b_sd]] + $hpair}]
-set nring_y2 [expr {$by + $hpair + [band [count $b_g]] + 0.6}]
-set py [expr {$nring_y2 + max(2.0, 0.6 + [band [count $p_g]]) + $hp}]
+set ay [expr {$nring_y1 + 0.6 + [band [track_count $a_g]] + $hpair}]
+set by [expr {$ay + $hpair + [band [track_count $a_sd]] + [band [track_count $b_sd]] + $hpair}]
+set nring_y2 [expr {$by + $hpair + [band [track_count $b_g]] + 0.6}]
+set py [expr {$nring_y2 + max(2.0, 0.6 + [band [track_count $p_g]]) + $hp}]
 
 # draw the rows
 row_draw $n1row $n1xs $ny1 1.5 1
@@ -136,19 +133,16 @@ lassign [row_terms $prow $pxs $py 1 2.5] p_sd p_g
 lappend n1_sd [list VSS $ring_x1 [expr {$ny1 + $hn1 + 0.3}] m1]
 lappend a_sd [list tail $ring_x1 [expr {$ay + $hpair + 0.3}] m1]
 
-proc draw_channel {name terms y0 dir} {
-    channel $name $terms [exits_for [nets_of $terms]] $y0 $dir
-}
-draw_channel ch_n1g $n1_g [expr {$ny1 - $hn1 - 0.3}] -1
-draw_channel ch_n1sd $n1_sd [expr {$ny1 + $hn1 + 0.3}] 1
-draw_channel ch_n2sd $n2_sd [expr {$ny2 - $hn2 - 0.3}] -1
-draw_channel ch_n2g $n2_g [expr {$ny2 + $hn2 + 0.3}] 1
-draw_channel ch_ag $a_g [expr {$ay - $hpair - 0.3}] -1
-draw_channel ch_asd $a_sd [expr {$ay + $hpair + 0.3}] 1
-draw_channel ch_bsd $b_sd [expr {$by - $hpair - 0.3}] -1
-draw_channel ch_bg $b_g [expr {$by + $hpair + 0.3}] 1
-draw_channel ch_pg $p_g [expr {$py - $hp - 0.3}] -1
-set c_psd [draw_channel ch_psd $p_sd [expr {$py + $hp + 0.3}] 1]
+route_channel ch_n1g $n1_g [expr {$ny1 - $hn1 - 0.3}] -1
+route_channel ch_n1sd $n1_sd [expr {$ny1 + $hn1 + 0.3}] 1
+route_channel ch_n2sd $n2_sd [expr {$ny2 - $hn2 - 0.3}] -1
+route_channel ch_n2g $n2_g [expr {$ny2 + $hn2 + 0.3}] 1
+route_channel ch_ag $a_g [expr {$ay - $hpair - 0.3}] -1
+route_channel ch_asd $a_sd [expr {$ay + $hpair + 0.3}] 1
+route_channel ch_bsd $b_sd [expr {$by - $hpair - 0.3}] -1
+route_channel ch_bg $b_g [expr {$by + $hpair + 0.3}] 1
+route_channel ch_pg $p_g [expr {$py - $hp - 0.3}] -1
+set c_psd [route_channel ch_psd $p_sd [expr {$py + $hp + 0.3}] 1]
 
 # ---------------------------------------------------------------------------
 # Rz and Cc. The four 17 um units abut in x and share one metal3 bottom plate (OUT).
@@ -167,7 +161,7 @@ set cchan_y [expr {$py + $hp + 0.3 + [band $c_psd] + 0.3}]
 set capbot [expr {$cchan_y + [band 1] + 0.3}]
 set rzy [expr {$capbot + 0.3 + $zhl + 2.16}]
 res sky130_fd_pr__res_high_po_1p41 1.41 XRZ $zl $rzx $rzy
-draw_channel ch_rz [list [list n1 $rzx [expr {$rzy - $zhl - 1.1}] m1]] [expr {$capbot - 0.3}] -1
+route_channel ch_rz [list [list n1 $rzx [expr {$rzy - $zhl - 1.1}] m1]] [expr {$capbot - 0.3}] -1
 
 set ax0 [expr {$rzx + 3.5}]
 set ay0 [expr {$rzy - $unit_h - $gap / 2.0}]

@@ -250,6 +250,14 @@ proc res_array {prefix units x0 ybot dummyl} {
 
 proc nets_of {terms} {lsort -unique [lmap t $terms {lindex $t 0}]}
 
+# a side column for each net (net to x): the first at x_first, each next one step further
+proc column_xs {nets x_first step} {
+    set col [dict create]
+    set i 0
+    foreach n $nets {dict set col $n [expr {$x_first + $i * $step}]; incr i}
+    return $col
+}
+
 # channel exits on side columns, from the dicts ::left_col and ::right_col (net to x)
 proc exits_for {nets} {
     set e {}
@@ -262,6 +270,12 @@ proc exits_for {nets} {
     }
     return $e
 }
+
+# a channel whose exits are the side columns of its own nets
+proc route_channel {name terms y0 dir} {channel $name $terms [exits_for [nets_of $terms]] $y0 $dir}
+
+# the metal2 levels that a channel of these terms takes
+proc track_count {terms} {lindex [levels $terms [exits_for [nets_of $terms]]] 0}
 
 # join each net's channel exits that share an x with a metal3 column
 proc columns {} {

@@ -14,9 +14,7 @@ source [file join [file dirname [info script]] lib.tcl]
 
 set left_nets {VSS VDD IB VCM TIE tieb VOUT d1 x}
 set right_nets {g_end t_end gc_end tc_end f_end sum VSS}
-set left_col [dict create]
-set i 0
-foreach n $left_nets {dict set left_col $n [expr {0.5 + $i * 1.0}]; incr i}
+set left_col [column_xs $left_nets 0.5 1.0]
 set x0 [expr {[llength $left_nets] * 1.0 + 1.5}]
 
 # ---------------------------------------------------------------------------
@@ -92,9 +90,7 @@ foreach k {1 2} {lappend pattern1 F G GC TC}
 lappend pattern1 D
 set units1 [string_units $pattern1 $gain_strings]
 set xl [expr {max($xl, $x0 + [llength $units1] * 1.0 + 1.0)}]
-set right_col [dict create]
-set i 0
-foreach n $right_nets {dict set right_col $n [expr {$xl + 1.0 + $i * 1.0}]; incr i}
+set right_col [column_xs $right_nets [expr {$xl + 1.0}] 1.0]
 set a2x0 [expr {$xl + 1.0 + [llength $right_nets] * 1.0 + 1.0}]
 set sxs [lmap x $sxs0 {expr {$x + $xl - $swidth}}]
 set a1x0 [expr {$xl - [llength $units1] * 1.0 + 0.5}]
@@ -122,15 +118,15 @@ lassign [row_terms $nrow $nxs 0 -1 0] n_sd n_g
 lassign [row_terms $srow $sxs 0 -1 0] s_sd s_g
 
 set y 0.0
-set c0 [lindex [levels $p_g [exits_for [nets_of $p_g]]] 0]
+set c0 [track_count $p_g]
 set py [expr {$y + [band $c0] + $hp}]
-set c1a [lindex [levels $p_sd [exits_for [nets_of $p_sd]]] 0]
-set c1b [lindex [levels $n_sd [exits_for [nets_of $n_sd]]] 0]
+set c1a [track_count $p_sd]
+set c1b [track_count $n_sd]
 set ny [expr {$py + $hp + [band $c1a] + [band $c1b] + $hn}]
-set c2a [lindex [levels $n_g [exits_for [nets_of $n_g]]] 0]
-set c2b [lindex [levels $s_sd [exits_for [nets_of $s_sd]]] 0]
+set c2a [track_count $n_g]
+set c2b [track_count $s_sd]
 set sy [expr {$ny + $hn + [band $c2a] + [band $c2b] + $hs}]
-set c3a [lindex [levels $s_g [exits_for [nets_of $s_g]]] 0]
+set c3a [track_count $s_g]
 
 # array 1 terminals at a trial height for the level count
 set probe [list]
@@ -139,7 +135,7 @@ foreach u $units1 {
     lappend probe [list [lindex $u 0] [expr {$a1x0 + $i}] 0 m1] 
     incr i
 }
-set c3b [lindex [levels $probe [exits_for [nets_of $probe]]] 0]
+set c3b [track_count $probe]
 set a1bot [expr {$sy + $hs + [band $c3a] + [band $c3b] + 0.3}]
 
 # draw the rows
@@ -154,18 +150,18 @@ lassign [row_terms $prow $pxs $py 1 6.0] p_sd p_g
 lassign [row_terms $nrow $nxs $ny -1 6.0] n_sd n_g
 lassign [row_terms $srow $sxs $sy -1 2.0] s_sd s_g
 
-channel ch0 $p_g [exits_for [nets_of $p_g]] [expr {$py - $hp - 0.3}] -1
-channel ch1a $p_sd [exits_for [nets_of $p_sd]] [expr {$py + $hp + 0.3}] 1
-channel ch1b $n_sd [exits_for [nets_of $n_sd]] [expr {$ny - $hn - 0.3}] -1
-channel ch2a $n_g [exits_for [nets_of $n_g]] [expr {$ny + $hn + 0.3}] 1
-channel ch2b $s_sd [exits_for [nets_of $s_sd]] [expr {$sy - $hs - 0.3}] -1
-channel ch3a $s_g [exits_for [nets_of $s_g]] [expr {$sy + $hs + 0.3}] 1
+route_channel ch0 $p_g [expr {$py - $hp - 0.3}] -1
+route_channel ch1a $p_sd [expr {$py + $hp + 0.3}] 1
+route_channel ch1b $n_sd [expr {$ny - $hn - 0.3}] -1
+route_channel ch2a $n_g [expr {$ny + $hn + 0.3}] 1
+route_channel ch2b $s_sd [expr {$sy - $hs - 0.3}] -1
+route_channel ch3a $s_g [expr {$sy + $hs + 0.3}] 1
 
 # array 1 and its channels
 lassign [res_array RA $units1 $a1x0 $a1bot 49.29] a1_bottom a1_top
-channel ch3b $a1_bottom [exits_for [nets_of $a1_bottom]] [expr {$a1bot - 0.3}] -1
+route_channel ch3b $a1_bottom [expr {$a1bot - 0.3}] -1
 set a1top [expr {$a1bot + 2 * ((49.29 - 0.16)/2.0 + 2.16)}]
-set c4 [channel ch4 $a1_top [exits_for [nets_of $a1_top]] [expr {$a1top + 0.3}] 1]
+set c4 [route_channel ch4 $a1_top [expr {$a1top + 0.3}] 1]
 
 # Array 2 sits beside the stack with its bottom heads just above the switch gates, so
 # its bottom channel lies level with the switch row, where no left track reaches the
