@@ -264,7 +264,9 @@ block benches now carry their real neighbours, so they cost several times what t
 stand-ins, and the table predates the drawn cells and the model, logic, flow and vout_spread
 benches. In a clean clone of 95ee42b on 8 cores, `.ci/run` took 25.4 min of wall time (1522 s),
 of which the chain's specification check took 950 s, its three faults 481 s, and the rest (installing, building, the
-tests and the five drawn cells' configurations) 91 s. The model bench takes 2.8 to 3.9 min of wall time
+tests and the five drawn cells' configurations) 91 s. The same CI on f6f0a93, whose
+layout scripts draw the same geometry, took 27.0 min (1620 s: the specification check 1051 s, the
+faults 472 s) and printed every figure the same. The model bench takes 2.8 to 3.9 min of wall time
 at each corner with two runs at a time (`signoff sim signoff/lugtec.toml model --corner CORNER`),
 sar_bench about 25 s and the flow about 85 s (`signoff sim` on one bench at tt).
 
