@@ -250,8 +250,7 @@ foreach r $rows {
     set gate [sided $gate]
     foreach t [supply_terms $sd] {via1 [lindex $t 1] $cy}
     lappend straps [list [lindex [lindex [supply_terms $sd] 0] 0] $cy]
-    route_channel ${name}_sd [signal_terms $sd] [expr {$cy + $sddir * ($h + 0.3)}] $sddir
-    route_channel ${name}_g $gate [expr {$cy - $sddir * ($h + 0.3)}] [expr {-$sddir}]
+    row_channels $name [signal_terms $sd] $gate $cy $h $sddir
 }
 
 # The cross-coupling: oa.l joins oa.r and ob.r joins ob.l between the latch rows. Each

@@ -109,14 +109,10 @@ lassign [row_terms $pair_low $lxs $ly -1 2.0] l_sd l_g
 lassign [row_terms $pair_high $hxs $hy 1 2.0] h_sd h_g
 lassign [row_terms $urow $uxs $uy -1 0.5] u_sd u_g
 
-route_channel ch0 $p_g [expr {$py - $hp - 0.3}] -1
-route_channel ch1 $p_sd [expr {$py + $hp + 0.3}] 1
-route_channel ch2 $l_sd [expr {$ly - $hn - 0.3}] -1
-route_channel ch3 $l_g [expr {$ly + $hn + 0.3}] 1
-route_channel ch4 $h_g [expr {$hy - $hn - 0.3}] -1
-route_channel ch5 $h_sd [expr {$hy + $hn + 0.3}] 1
-route_channel ch6 $u_sd [expr {$uy - $hu - 0.3}] -1
-route_channel ch7 $u_g [expr {$uy + $hu + 0.3}] 1
+row_channels p $p_sd $p_g $py $hp 1
+row_channels l $l_sd $l_g $ly $hn -1
+row_channels h $h_sd $h_g $hy $hn 1
+row_channels u $u_sd $u_g $uy $hu -1
 
 # ---------------------------------------------------------------------------
 # Guard rings, each tied where its supply track crosses the left side

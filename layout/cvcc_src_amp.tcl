@@ -133,16 +133,11 @@ lassign [row_terms $prow $pxs $py 1 2.5] p_sd p_g
 lappend n1_sd [list VSS $ring_x1 [expr {$ny1 + $hn1 + 0.3}] m1]
 lappend a_sd [list tail $ring_x1 [expr {$ay + $hpair + 0.3}] m1]
 
-route_channel ch_n1g $n1_g [expr {$ny1 - $hn1 - 0.3}] -1
-route_channel ch_n1sd $n1_sd [expr {$ny1 + $hn1 + 0.3}] 1
-route_channel ch_n2sd $n2_sd [expr {$ny2 - $hn2 - 0.3}] -1
-route_channel ch_n2g $n2_g [expr {$ny2 + $hn2 + 0.3}] 1
-route_channel ch_ag $a_g [expr {$ay - $hpair - 0.3}] -1
-route_channel ch_asd $a_sd [expr {$ay + $hpair + 0.3}] 1
-route_channel ch_bsd $b_sd [expr {$by - $hpair - 0.3}] -1
-route_channel ch_bg $b_g [expr {$by + $hpair + 0.3}] 1
-route_channel ch_pg $p_g [expr {$py - $hp - 0.3}] -1
-set c_psd [route_channel ch_psd $p_sd [expr {$py + $hp + 0.3}] 1]
+row_channels n1 $n1_sd $n1_g $ny1 $hn1 1
+row_channels n2 $n2_sd $n2_g $ny2 $hn2 -1
+row_channels a $a_sd $a_g $ay $hpair 1
+row_channels b $b_sd $b_g $by $hpair -1
+set c_psd [lindex [row_channels p $p_sd $p_g $py $hp 1] 0]
 
 # ---------------------------------------------------------------------------
 # Rz and Cc. The four 17 um units abut in x and share one metal3 bottom plate (OUT).
@@ -237,10 +232,10 @@ proc drops {channel net terms} {
     return $y
 }
 
-set yv1 [drops ch_n1sd VSS $n1_sd]
-set yv2 [drops ch_n2sd VSS $n2_sd]
+set yv1 [drops n1_sd VSS $n1_sd]
+set yv2 [drops n2_sd VSS $n2_sd]
 strap metal4 [expr {min($yv1, $yv2) - 0.6}] [expr {max($yv1, $yv2) + 0.6}]
-set yd [drops ch_psd VDD $p_sd]
+set yd [drops p_sd VDD $p_sd]
 strap metal4 [expr {$yd - 0.6}] [expr {$yd + 0.6}]
 
 # ---------------------------------------------------------------------------

@@ -274,6 +274,13 @@ proc exits_for {nets} {
 # a channel whose exits are the side columns of its own nets
 proc route_channel {name terms y0 dir} {channel $name $terms [exits_for [nets_of $terms]] $y0 $dir}
 
+# a device row's two channels: its source and drain terms on the side that sddir points to, its
+# gates on the other, each 0.3 um beyond the row's half height; their track counts, sd first
+proc row_channels {name sd gate cy half sddir} {
+    list [route_channel ${name}_sd $sd [expr {$cy + $sddir * ($half + 0.3)}] $sddir] \
+        [route_channel ${name}_g $gate [expr {$cy - $sddir * ($half + 0.3)}] [expr {-$sddir}]]
+}
+
 # the metal2 levels that a channel of these terms takes
 proc track_count {terms} {lindex [levels $terms [exits_for [nets_of $terms]]] 0}
 

@@ -150,12 +150,9 @@ lassign [row_terms $prow $pxs $py 1 6.0] p_sd p_g
 lassign [row_terms $nrow $nxs $ny -1 6.0] n_sd n_g
 lassign [row_terms $srow $sxs $sy -1 2.0] s_sd s_g
 
-route_channel ch0 $p_g [expr {$py - $hp - 0.3}] -1
-route_channel ch1a $p_sd [expr {$py + $hp + 0.3}] 1
-route_channel ch1b $n_sd [expr {$ny - $hn - 0.3}] -1
-route_channel ch2a $n_g [expr {$ny + $hn + 0.3}] 1
-route_channel ch2b $s_sd [expr {$sy - $hs - 0.3}] -1
-route_channel ch3a $s_g [expr {$sy + $hs + 0.3}] 1
+row_channels p $p_sd $p_g $py $hp 1
+row_channels n $n_sd $n_g $ny $hn -1
+row_channels s $s_sd $s_g $sy $hs -1
 
 # array 1 and its channels
 lassign [res_array RA $units1 $a1x0 $a1bot 49.29] a1_bottom a1_top

@@ -227,21 +227,22 @@ not depend on it. With these changes ss_cold reads 0.17 mV (`signoff sim signoff
 --corner ss_cold`).
 
 With the two CVCC amplifiers and the comparator drawn, the clean-clone CI run of commit a5ca2ec
-failed model_err at ss_cold and ff_hot: the guard found the CVCC off its Vds at one code of the
-sixteen, and BIAS_OK above VDD + 20 mV at ff_hot, and the summer deck alone took about 600 s a
-corner. Swapping the three cells back to their schematics gave the same misses, so the deck was
-fragile before the drawing and had been lucky. At most points Newton fails from the sweep's
-previous point, source stepping then fails at some, and ngspice's default transient operating
-point (10 us at 100 ns steps) ends with the CVCC still moving. More Newton iterations and a
-larger shunt resistance did not help. A 300 us transient operating point at 1 us steps settles
-every CVCC point, but trapezoidal steps that long ring on BIAS_OK, which read up to 33 mV above
-the supply. With gear integration (the deck has no transient analysis of its own) every point
-of the summer deck reads the CVCC 1.0 to 1.1 mV from its target and BIAS_OK at VDD, at ss_cold
-and ff_hot, and the whole model bench takes 2.8 to 3.9 min a corner with two runs at a time;
-model_err reads 0.0748, 0.0902 and 0.0608 mV at tt, ss_cold and ff_hot (`signoff sim
-signoff/lugtec.toml model --corner CORNER`). Without source stepping, one transient operating point at
-ff_hot ran for over ten minutes with the comparator in the deck (the whole deck took about a
-minute with a diode in its place), so source stepping stays and is tried first.
+failed model_err at ss_cold and ff_hot: the guard found the CVCC off its Vds at some points and
+BIAS_OK above VDD + 20 mV at ff_hot, and the summer deck alone took about 600 s a corner.
+Swapping the three cells back to their schematics gave the same misses, so the deck was fragile
+before the drawing and had been lucky. At most points Newton fails from the sweep's previous
+point, source stepping then fails at some, and ngspice's default transient operating point (10 us
+at 100 ns steps) ends with the CVCC still moving. More Newton iterations and a larger shunt
+resistance did not help. A 300 us transient operating point at 1 us steps settles every CVCC
+point, but trapezoidal steps that long ring on BIAS_OK, which read up to 33 mV above the supply.
+With gear integration (the deck has no transient analysis of its own) every point of the summer
+deck reads the CVCC 0.9 to 1.1 mV from its target and BIAS_OK at VDD, at ss_cold and ff_hot
+(ngspice on copies of the bench's own decks of those corners). Without source stepping, with
+trapezoidal steps, one transient operating point at ff_hot ran for over ten minutes with the
+comparator in the deck, and the whole deck took about a minute with a diode in the comparator's
+place, so source stepping stays and is tried first. The whole model bench now takes 2.8 to 3.9
+min a corner with two runs at a time, and model_err reads 0.0748, 0.0902 and 0.0608 mV at tt,
+ss_cold and ff_hot (`signoff sim signoff/lugtec.toml model --corner CORNER` on 95ee42b's tree).
 
 ## Latch-up taps in the drawn CVCC amplifiers
 Both amplifiers first failed Magic's latch-up rules. In the source amplifier the middle fingers
