@@ -22,7 +22,8 @@ XCC cz VOUT sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF
 * Lead across Rf, about C(sum)/(3+2k). The summing node carries about 0.3 pF of switch
 * channel, input gate and resistor end capacitance behind Rf/(3+2k) = 114 k, which puts a
 * pole near 4.6 MHz. This cap cancels it and keeps the feedback factor flat through crossover.
-XCL VOUT f_end sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ 90 fF
+* 7 um squares cover the 7 fF that the one gain array adds on the summing node and f_end.
+XCL VOUT f_end sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0 $ 103 fF
 
 * TIE inverter
 XMIP tieb TIE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
@@ -87,25 +88,70 @@ XRTC6 tc5 tc6 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29 $ 50 k unit
 XRTC7 tc6 tc7 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29 $ 50 k unit
 XRTC8 tc7 tc_end VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29 $ 50 k unit
 
-* Trim paths, from a 200 k unit of the same width
-* Rtrim = Rf/k less the trim DAC's own 150 k source resistance at mid code
-XRM1 VTRIM m1 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=200 $ 200 k unit
-XRM2 m1 m2 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=200 $ 200 k unit
-XRM3 m2 m3 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=200 $ 200 k unit
-XRM4 m3 m4 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=200 $ 200 k unit
-XRM5 m4 m5 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=200 $ 200 k unit
-XRM6 m5 m6 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=200 $ 200 k unit
-XRM7 m6 m7 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=200 $ 200 k unit
-XRM8 m7 sum VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29 $ 50 k unit
+* Trim paths, from the same 50 k unit in the one gain array
+* Rtrim = Rf/k less the trim DAC's own 150 k source resistance at mid code: 29 units
+XRM1 VTRIM m1 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29 $ 50 k unit
+XRM2 m1 m2 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRM3 m2 m3 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRM4 m3 m4 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRM5 m4 m5 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRM6 m5 m6 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRM7 m6 m7 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRM8 m7 m8 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRM9 m8 m9 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRM10 m9 m10 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRM11 m10 m11 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRM12 m11 m12 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRM13 m12 m13 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRM14 m13 m14 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRM15 m14 m15 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRM16 m15 m16 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRM17 m16 m17 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRM18 m17 m18 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRM19 m18 m19 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRM20 m19 m20 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRM21 m20 m21 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRM22 m21 m22 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRM23 m22 m23 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRM24 m23 m24 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRM25 m24 m25 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRM26 m25 m26 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRM27 m26 m27 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRM28 m27 m28 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRM29 m28 sum VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
 
-* Rtc = Rf/k from VTC
-XRC1 VTC c1 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=200 $ 200 k unit
-XRC2 c1 c2 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=200 $ 200 k unit
-XRC3 c2 c3 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=200 $ 200 k unit
-XRC4 c3 c4 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=200 $ 200 k unit
-XRC5 c4 c5 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=200 $ 200 k unit
-XRC6 c5 c6 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=200 $ 200 k unit
-XRC7 c6 c7 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=200 $ 200 k unit
-XRC8 c7 sum VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=200 $ 200 k unit
+* Rtc = Rf/k from VTC: 32 units
+XRC1 VTC c1 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29 $ 50 k unit
+XRC2 c1 c2 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRC3 c2 c3 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRC4 c3 c4 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRC5 c4 c5 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRC6 c5 c6 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRC7 c6 c7 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRC8 c7 c8 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRC9 c8 c9 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRC10 c9 c10 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRC11 c10 c11 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRC12 c11 c12 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRC13 c12 c13 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRC14 c13 c14 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRC15 c14 c15 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRC16 c15 c16 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRC17 c16 c17 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRC18 c17 c18 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRC19 c18 c19 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRC20 c19 c20 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRC21 c20 c21 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRC22 c21 c22 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRC23 c22 c23 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRC24 c23 c24 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRC25 c24 c25 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRC26 c25 c26 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRC27 c26 c27 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRC28 c27 c28 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRC29 c28 c29 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRC30 c29 c30 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRC31 c30 c31 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
+XRC32 c31 sum VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=49.29
 
 .ends summer

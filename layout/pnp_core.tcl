@@ -138,12 +138,12 @@ foreach dir {-1 1} {
 }
 set vss_box [list $riser_l $y_bot [expr {$riser_l + 1.0}] [expr {$y_bot + 1.0}]]
 
-# pnp array below the row: the centre 2x2 on E, the outer ring of 12 dummies with every
-# terminal on VSS. The kit cell's base and collector rings are local interconnect only,
-# so a strap joins them in each cell, and reaches the emitter in a dummy.
-set x0 [expr {[unit_x 0] - 1.0}]
-set y_jog [expr {[track_y -1 4] - 1.5}]
-set y0 [expr {$y_jog - 1.8 - 3 * $pnp_pitch - 6.7}]
+# pnp array left of the row, centred on it: the centre 2x2 on E, the outer ring of 12
+# dummies with every terminal on VSS. The kit cell's base and collector rings are local
+# interconnect only, so a strap joins them in each cell, and reaches the emitter in a dummy.
+set array_span [expr {3 * $pnp_pitch + 6.7}]
+set x0 [expr {$riser_l - 2.0 - $array_span}]
+set y0 [expr {$cy - $array_span / 2.0}]
 box ${x0}um ${y0}um ${x0}um ${y0}um
 magic::gencell sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40 pnps nx 4 ny 4
 
@@ -160,28 +160,39 @@ for {set i 0} {$i < 4} {incr i} {
     }
 }
 
-# emitter plate and the E route from the first R1 unit
+# Collector rings strapped in metal1 along every ring line of the array, both ways. Cells
+# overlap by 0.26, so an inner line is two rings side by side, centred 6.57 into a cell.
+set lines [list 0.3775]
+foreach i {0 1 2} {lappend lines [expr {$i * $pnp_pitch + 6.57}]}
+lappend lines [expr {3 * $pnp_pitch + 6.3225}]
+set lo 0.13
+set hi [expr {$array_span - 0.13}]
+foreach d $lines {
+    rect mcon [expr {$x0 + $d - 0.085}] [expr {$y0 + $lo + 0.3}] [expr {$x0 + $d + 0.085}] [expr {$y0 + $hi - 0.3}]
+    rect metal1 [expr {$x0 + $d - 0.2}] [expr {$y0 + $lo}] [expr {$x0 + $d + 0.2}] [expr {$y0 + $hi}]
+    rect mcon [expr {$x0 + $lo + 0.3}] [expr {$y0 + $d - 0.085}] [expr {$x0 + $hi - 0.3}] [expr {$y0 + $d + 0.085}]
+    rect metal1 [expr {$x0 + $lo}] [expr {$y0 + $d - 0.2}] [expr {$x0 + $hi}] [expr {$y0 + $d + 0.2}]
+}
+
+# the strapped rings to the left VSS riser, across the gap on metal1
+set x_ring [expr {$x0 + [lindex $lines end]}]
+rect metal1 $x_ring [expr {$cy - 10}] [expr {$riser_l + 0.5}] [expr {$cy + 10}]
+rect via1 [expr {$riser_l - 0.4}] [expr {$cy - 9.5}] [expr {$riser_l + 0.4}] [expr {$cy + 9.5}]
+rect via2 [expr {$riser_l - 0.4}] [expr {$cy - 9.5}] [expr {$riser_l + 0.4}] [expr {$cy + 9.5}]
+
+# emitter plate, and the E route from the first R1 unit along its metal2 track level and up
 set plate [list [expr {$x0 + $pnp_pitch + 1.825}] [expr {$y0 + $pnp_pitch + 1.825}] \
     [expr {$x0 + 2 * $pnp_pitch + 4.875}] [expr {$y0 + 2 * $pnp_pitch + 4.875}]]
 rect metal2 {*}$plate
 set x_mid [expr {$x0 + 1.5 * $pnp_pitch + 3.35}]
 set x_e [unit_x $r1_first]
+set y_e [track_y -1 2]
 head_to $r1_first -1 2
-rect metal2 [expr {$x_e - 0.3}] [track_y -1 2] [expr {$x_e + 0.3}] [expr {$y_jog - 0.3}]
-rect metal2 [expr {min($x_e, $x_mid) - 0.3}] [expr {$y_jog - 0.3}] [expr {max($x_e, $x_mid) + 0.3}] [expr {$y_jog + 0.3}]
-rect metal2 [expr {$x_mid - 0.3}] [expr {$y_jog + 0.3}] [expr {$x_mid + 0.3}] [lindex $plate 3]
-
-# collector rings of the left column to the VSS riser
-set riser_bot [expr {$y0 + 1.0}]
-rect metal3 [expr {$riser_l - 0.5}] $riser_bot [expr {$riser_l + 0.5}] $y_bot
-rect locali [expr {$x0 + 0.13}] [expr {$y0 + 1.0}] [expr {$x0 + 0.625}] [expr {$y0 + 25.0}]
-rect mcon [expr {$x0 + 0.2}] [expr {$y0 + 1.2}] [expr {$x0 + 0.55}] [expr {$y0 + 24.8}]
-rect metal1 [expr {$riser_l - 0.5}] [expr {$y0 + 1.0}] [expr {$x0 + 0.625}] [expr {$y0 + 25.0}]
-rect via1 [expr {$riser_l - 0.4}] [expr {$y0 + 1.2}] [expr {$riser_l + 0.4}] [expr {$y0 + 24.8}]
-rect via2 [expr {$riser_l - 0.4}] [expr {$y0 + 1.2}] [expr {$riser_l + 0.4}] [expr {$y0 + 24.8}]
+rect metal2 [expr {$x_mid - 0.3}] [expr {$y_e - 0.3}] [expr {$x_e + 0.3}] [expr {$y_e + 0.3}]
+rect metal2 [expr {$x_mid - 0.3}] [expr {$y_e - 0.3}] [expr {$x_mid + 0.3}] [lindex $plate 1]
 
 # Boundary pins in the schematic's order: E straight down from the emitter plate, VT out
-# from its metal4 track on the side away from the pnp array, VSS west from its riser.
+# from its metal4 track on the side away from the pnp array, VSS down from its riser.
 boundary 1.0
 set x_plate [expr {([lindex $plate 0] + [lindex $plate 2]) / 2.0}]
 set y_plate [expr {[lindex $plate 1] + 0.5}]
@@ -194,6 +205,6 @@ set y_vt [expr {($vy1 + $vy2) / 2.0}]
 via3 $x_vt $y_vt
 edge_pin VT [expr {$r1_end > 0 ? "n" : "s"}] $x_vt $y_vt
 
-edge_pin VSS w $riser_l [expr {($y_bot + $y_top) / 2.0}] 1.0
+edge_pin VSS s $riser_l $y_bot 1.0
 
 finish pnp_core

@@ -9,10 +9,10 @@ snap internal
 source [file join [file dirname [info script]] lib.tcl]
 
 # ---------------------------------------------------------------------------
-# Side columns. Left: nets that join channels of the left stack. Right: the summing
-# node, its switch ends and a second VSS, next to the trim array.
+# Side columns. Left: the supplies, every port but VOUT's partner nets, and the stack's
+# own nets. Right: the summing node, its switch ends and a second VSS.
 
-set left_nets {VSS VDD IB VCM TIE tieb VOUT d1 x}
+set left_nets {VSS VDD IB VCM VG VT VTRIM VTC TIE tieb VOUT d1 x}
 set right_nets {g_end t_end gc_end tc_end f_end sum VSS}
 set left_col [column_xs $left_nets 0.5 1.0]
 set x0 [expr {[llength $left_nets] * 1.0 + 1.5}]
@@ -69,82 +69,87 @@ set srow {
     {tap p VSS}
 }
 
+# ---------------------------------------------------------------------------
+# Gain array: every string from the one 50 k unit (Rt's from its 48.4 k unit), a dummy at
+# each end. Each string is spread evenly over the left half, and the right half mirrors it
+# about the middle unit, so every string's centroid is the array's centre. Units are
+# counted from the right, so each string's switch-side end, and both ends at the summing
+# node, sit at the right end beside the switch row and the right columns.
+
+set r50 49.29
+
+# nodes of a string of n units: first, prefix1 .. prefix(n-1), last
+proc nodes {first prefix n last} {
+    set list [list $first]
+    for {set k 1} {$k < $n} {incr k} {lappend list $prefix$k}
+    lappend list $last
+}
+
+set gain_strings [dict create \
+    F  [list [nodes f_end f 8 VOUT] [lrepeat 8 $r50]] \
+    G  [list [nodes g_end g 8 VG] [lrepeat 8 $r50]] \
+    T  [list [nodes t_end t 6 VT] [lrepeat 6 47.6]] \
+    GC [list [nodes gc_end gc 8 VCM] [lrepeat 8 $r50]] \
+    TC [list [nodes tc_end tc 8 VCM] [lrepeat 8 $r50]] \
+    M  [list [nodes sum m 29 VTRIM] [lrepeat 29 $r50]] \
+    C  [list [nodes sum c 32 VTC] [lrepeat 32 $r50]]]
+set half {C M C M F G GC TC C T M C M C M C F G GC TC M C M C T C M C M F G GC TC C M C M C M T C F G GC TC M C M C}
+set pattern [concat D $half M [lreverse $half] D]
+if {$pattern ne [lreverse $pattern]} {error "gain array: pattern is not mirror-symmetric"}
+set units1 [lreverse [string_units $pattern $gain_strings]]
+
+# rows left-aligned, the switch row and the array right-aligned on the right columns
 lassign [row_x $prow $x0] pxs pend
 lassign [row_x $nrow $x0] nxs nend
-set xl [expr {max($pend, $nend)}]
-
-# switch row ends with the nmos row, next to the right columns
+set array_width [expr {[llength $units1] * 1.0}]
+set xl [expr {max($pend, $nend, $x0 + 1.5 + $array_width + 1.5)}]
 lassign [row_x $srow 0] sxs0 swidth
-
-# array 1: gain strings interdigitated, a dummy at each end
-set r50 [lrepeat 8 49.29]
-set gain_strings [dict create \
-    F  [list {VOUT f1 f2 f3 f4 f5 f6 f7 f_end} $r50] \
-    G  [list {VG g1 g2 g3 g4 g5 g6 g7 g_end} $r50] \
-    T  [list {VT t1 t2 t3 t4 t5 t_end} [lrepeat 6 47.6]] \
-    GC [list {VCM gc1 gc2 gc3 gc4 gc5 gc6 gc7 gc_end} $r50] \
-    TC [list {VCM tc1 tc2 tc3 tc4 tc5 tc6 tc7 tc_end} $r50]]
-set pattern1 {D}
-foreach k {1 2 3 4 5 6} {lappend pattern1 F G GC TC T}
-foreach k {1 2} {lappend pattern1 F G GC TC}
-lappend pattern1 D
-set units1 [string_units $pattern1 $gain_strings]
-set xl [expr {max($xl, $x0 + [llength $units1] * 1.0 + 1.0)}]
-set right_col [column_xs $right_nets [expr {$xl + 1.0}] 1.0]
-set a2x0 [expr {$xl + 1.0 + [llength $right_nets] * 1.0 + 1.0}]
 set sxs [lmap x $sxs0 {expr {$x + $xl - $swidth}}]
-set a1x0 [expr {$xl - [llength $units1] * 1.0 + 0.5}]
-
-# array 2: trim and TC strings, Rtrim's short unit at the summing-node end
-set trim_strings [dict create \
-    M [list {VTRIM m1 m2 m3 m4 m5 m6 m7 sum} [concat [lrepeat 7 200] 49.29]] \
-    C [list {VTC c1 c2 c3 c4 c5 c6 c7 sum} [lrepeat 8 200]]]
-set pattern2 {D C M C M C M C M C M C M C M C M D}
-set units2 [string_units $pattern2 $trim_strings]
+set a1x0 [expr {$xl - 1.5 - $array_width + 0.5}]
+set right_col [column_xs $right_nets [expr {$xl + 1.5}] 1.0]
 
 # ---------------------------------------------------------------------------
-# Vertical stack, bottom up: pfet gates, pfet row, pfet S/D, nmos S/D, nmos row,
-# nmos gates, switch S/D, switch row, switch gates, array 1 bottom, array 1, array 1
-# top, capacitor channel, capacitors.
+# Vertical stack, bottom up: n ring around the pfet row and its two channels, p ring around
+# the nmos and switch rows and their four channels, p ring around the gain array and its
+# two channels, then the capacitor channel and the capacitors. A ring line sits 0.8 outside
+# its outermost track.
 
 set hp 6.9
 set hn 8.9
 set hs 3.4
-set h1 [expr {(49.29 - 0.16)/2.0 + 2.16 + 0.3}]
+set h1 [expr {($r50 - 0.16)/2.0 + 2.16}]
 
-# terminal x only matters for the levels, so count them with a dummy y
+proc reach {count} {expr {($count - 1) * $::pitch}}
+
 lassign [row_terms $prow $pxs 0 1 0] p_sd p_g
 lassign [row_terms $nrow $nxs 0 -1 0] n_sd n_g
 lassign [row_terms $srow $sxs 0 -1 0] s_sd s_g
 
-set y 0.0
-set c0 [track_count $p_g]
-set py [expr {$y + [band $c0] + $hp}]
-set c1a [track_count $p_sd]
-set c1b [track_count $n_sd]
-set ny [expr {$py + $hp + [band $c1a] + [band $c1b] + $hn}]
-set c2a [track_count $n_g]
-set c2b [track_count $s_sd]
-set sy [expr {$ny + $hn + [band $c2a] + [band $c2b] + $hs}]
-set c3a [track_count $s_g]
-
-# array 1 terminals at a trial height for the level count
-set probe [list]
+set probe_bottom {}
+set probe_top {}
 set i 0
 foreach u $units1 {
-    lappend probe [list [lindex $u 0] [expr {$a1x0 + $i}] 0 m1] 
+    lappend probe_bottom [list [lindex $u 0] [expr {$a1x0 + $i}] 0 m1]
+    lappend probe_top [list [lindex $u 1] [expr {$a1x0 + $i}] 0 m1]
     incr i
 }
-set c3b [track_count $probe]
-set a1bot [expr {$sy + $hs + [band $c3a] + [band $c3b] + 0.3}]
 
-# draw the rows
+set n_bottom 1.0
+set py [expr {$n_bottom + 0.8 + [reach [track_count $p_g]] + 0.3 + $hp}]
+set n_top [expr {$py + $hp + 0.3 + [reach [track_count $p_sd]] + 0.8}]
+set p_bottom [expr {$n_top + 2.5}]
+set ny [expr {$p_bottom + 0.8 + [reach [track_count $n_sd]] + 0.3 + $hn}]
+set n_gates_top [expr {$ny + $hn + 0.3 + [reach [track_count $n_g]]}]
+set sy [expr {$n_gates_top + 0.6 + [reach [track_count $s_sd]] + 0.3 + $hs}]
+set p_top [expr {$sy + $hs + 0.3 + [reach [track_count $s_g]] + 0.8}]
+set a_bottom [expr {$p_top + 2.5}]
+set a1bot [expr {$a_bottom + 0.8 + [reach [track_count $probe_bottom]] + 0.3}]
+set a1top [expr {$a1bot + 2 * $h1}]
+set a_top [expr {$a1top + 0.3 + [reach [track_count $probe_top]] + 0.8}]
+
 row_draw $prow $pxs $py 6.0 1
 row_draw $nrow $nxs $ny 6.0 -1
 row_draw $srow $sxs $sy 2.0 -1
-
-# n-well over the pfet row and its tap
-rect nwell [expr {$x0 - 0.8}] [expr {$py - 6.9}] [expr {$pend + 0.2}] [expr {$py + 6.9}]
 
 lassign [row_terms $prow $pxs $py 1 6.0] p_sd p_g
 lassign [row_terms $nrow $nxs $ny -1 6.0] n_sd n_g
@@ -154,31 +159,38 @@ row_channels p $p_sd $p_g $py $hp 1
 row_channels n $n_sd $n_g $ny $hn -1
 row_channels s $s_sd $s_g $sy $hs -1
 
-# array 1 and its channels
-lassign [res_array RA $units1 $a1x0 $a1bot 49.29] a1_bottom a1_top
-route_channel ch3b $a1_bottom [expr {$a1bot - 0.3}] -1
-set a1top [expr {$a1bot + 2 * ((49.29 - 0.16)/2.0 + 2.16)}]
-set c4 [route_channel ch4 $a1_top [expr {$a1top + 0.3}] 1]
+lassign [res_array RA $units1 $a1x0 $a1bot $r50] a1_bottom a1_top
+route_channel ab $a1_bottom [expr {$a1bot - 0.3}] -1
+route_channel at $a1_top [expr {$a1top + 0.3}] 1
 
-# Array 2 sits beside the stack with its bottom heads just above the switch gates, so
-# its bottom channel lies level with the switch row, where no left track reaches the
-# right columns.
-set a2bot [expr {$sy + $hs + [band $c3a]}]
-lassign [res_array RB $units2 $a2x0 $a2bot 200] a2_bottom a2_top
-set a2_bottom [lmap t $a2_bottom {lreplace $t 2 2 [expr {$a2bot + 1.06}]}]
-set a2_exits [list sum [dict get $right_col sum] VSS [dict get $right_col VSS]]
-channel cb2 $a2_bottom $a2_exits [expr {$a2bot - 0.3}] -1
-set a2top [expr {$a2bot + 2 * ((200 - 0.16)/2.0 + 2.16)}]
-channel ct2 $a2_top $a2_exits [expr {$a2top + 0.3}] 1
+# ---------------------------------------------------------------------------
+# Guard rings, each tied where its supply track crosses the left side
+
+proc tie_ring {x net y1 y2} {
+    foreach t $::tracks {
+        lassign $t channel name a b y
+        if {$name eq $net && $a < $x && $b > $x && $y > $y1 && $y < $y2} {via1 $x $y}
+    }
+}
+
+set ring_left [expr {$x0 - 1.2}]
+set ring_right [expr {$xl + 0.3}]
+ring n $ring_left $n_bottom [expr {$pend + 0.5}] $n_top
+rect nwell [expr {$ring_left - 0.7}] [expr {$n_bottom - 0.7}] [expr {$pend + 1.2}] [expr {$n_top + 0.7}]
+tie_ring $ring_left VDD $n_bottom $n_top
+ring p $ring_left $p_bottom $ring_right $p_top
+tie_ring $ring_left VSS $p_bottom $p_top
+ring p $ring_left $a_bottom $ring_right $a_top
+tie_ring $ring_left VSS $a_bottom $a_top
 
 # ---------------------------------------------------------------------------
 # Capacitors: Miller cap with its nulling resistor at the left, lead cap at the right
 
 set cc_w 31.0
-set cl_w 6.5
+set cl_w 7.0
 set zl 22.0
 set zhl [expr {($zl - 0.16)/2.0}]
-set cchan_y [expr {$a1top + 0.3 + [band $c4] + 0.3}]
+set cchan_y [expr {$a_top + 1.5}]
 set ctx [lmap {n x} [exits_for {x VOUT f_end}] {list $n $x}]
 
 # trial terminals for the level count of the capacitor channel
