@@ -18,82 +18,82 @@ XIN5 d5b D5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 
 * String at 2 uA: 63 steps of 1.43 k between 154 k to VSS and 356 k to VREF, so tap 32
 * sits at 0.400 V. Through Rtrim the loaded step moves VOUT 0.75 mV, since the tap
 * resistance (about 150 k) rises with code and adds to the 2.86 mV open-circuit step.
-XRB1 b1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=166.17 $ 38.6 k, bottom leg
-XRB2 b2 b1 VSS sky130_fd_pr__res_high_po w=1.41 l=166.17 $ 38.6 k, bottom leg
-XRB3 b3 b2 VSS sky130_fd_pr__res_high_po w=1.41 l=166.17 $ 38.6 k, bottom leg
-XRB4 tap0 b3 VSS sky130_fd_pr__res_high_po w=1.41 l=166.17 $ 38.6 k, bottom leg
-XRU1 tap1 tap0 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU2 tap2 tap1 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU3 tap3 tap2 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU4 tap4 tap3 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU5 tap5 tap4 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU6 tap6 tap5 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU7 tap7 tap6 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU8 tap8 tap7 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU9 tap9 tap8 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU10 tap10 tap9 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU11 tap11 tap10 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU12 tap12 tap11 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU13 tap13 tap12 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU14 tap14 tap13 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU15 tap15 tap14 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU16 tap16 tap15 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU17 tap17 tap16 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU18 tap18 tap17 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU19 tap19 tap18 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU20 tap20 tap19 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU21 tap21 tap20 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU22 tap22 tap21 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU23 tap23 tap22 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU24 tap24 tap23 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU25 tap25 tap24 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU26 tap26 tap25 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU27 tap27 tap26 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU28 tap28 tap27 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU29 tap29 tap28 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU30 tap30 tap29 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU31 tap31 tap30 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU32 tap32 tap31 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU33 tap33 tap32 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU34 tap34 tap33 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU35 tap35 tap34 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU36 tap36 tap35 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU37 tap37 tap36 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU38 tap38 tap37 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU39 tap39 tap38 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU40 tap40 tap39 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU41 tap41 tap40 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU42 tap42 tap41 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU43 tap43 tap42 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU44 tap44 tap43 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU45 tap45 tap44 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU46 tap46 tap45 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU47 tap47 tap46 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU48 tap48 tap47 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU49 tap49 tap48 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU50 tap50 tap49 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU51 tap51 tap50 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU52 tap52 tap51 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU53 tap53 tap52 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU54 tap54 tap53 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU55 tap55 tap54 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU56 tap56 tap55 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU57 tap57 tap56 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU58 tap58 tap57 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU59 tap59 tap58 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU60 tap60 tap59 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU61 tap61 tap60 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU62 tap62 tap61 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRU63 tap63 tap62 VSS sky130_fd_pr__res_high_po w=1.41 l=4.99 $ 1.43 k step
-XRT1 u1 tap63 VSS sky130_fd_pr__res_high_po w=1.41 l=170.39 $ 39.5 k, top leg
-XRT2 u2 u1 VSS sky130_fd_pr__res_high_po w=1.41 l=170.39 $ 39.5 k, top leg
-XRT3 u3 u2 VSS sky130_fd_pr__res_high_po w=1.41 l=170.39 $ 39.5 k, top leg
-XRT4 u4 u3 VSS sky130_fd_pr__res_high_po w=1.41 l=170.39 $ 39.5 k, top leg
-XRT5 u5 u4 VSS sky130_fd_pr__res_high_po w=1.41 l=170.39 $ 39.5 k, top leg
-XRT6 u6 u5 VSS sky130_fd_pr__res_high_po w=1.41 l=170.39 $ 39.5 k, top leg
-XRT7 u7 u6 VSS sky130_fd_pr__res_high_po w=1.41 l=170.39 $ 39.5 k, top leg
-XRT8 u8 u7 VSS sky130_fd_pr__res_high_po w=1.41 l=170.39 $ 39.5 k, top leg
-XRT9 VREF u8 VSS sky130_fd_pr__res_high_po w=1.41 l=170.39 $ 39.5 k, top leg
+XRB1 b1 VSS VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=166.17 $ 38.6 k, bottom leg
+XRB2 b2 b1 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=166.17 $ 38.6 k, bottom leg
+XRB3 b3 b2 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=166.17 $ 38.6 k, bottom leg
+XRB4 tap0 b3 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=166.17 $ 38.6 k, bottom leg
+XRU1 tap1 tap0 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU2 tap2 tap1 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU3 tap3 tap2 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU4 tap4 tap3 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU5 tap5 tap4 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU6 tap6 tap5 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU7 tap7 tap6 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU8 tap8 tap7 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU9 tap9 tap8 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU10 tap10 tap9 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU11 tap11 tap10 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU12 tap12 tap11 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU13 tap13 tap12 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU14 tap14 tap13 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU15 tap15 tap14 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU16 tap16 tap15 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU17 tap17 tap16 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU18 tap18 tap17 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU19 tap19 tap18 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU20 tap20 tap19 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU21 tap21 tap20 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU22 tap22 tap21 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU23 tap23 tap22 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU24 tap24 tap23 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU25 tap25 tap24 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU26 tap26 tap25 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU27 tap27 tap26 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU28 tap28 tap27 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU29 tap29 tap28 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU30 tap30 tap29 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU31 tap31 tap30 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU32 tap32 tap31 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU33 tap33 tap32 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU34 tap34 tap33 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU35 tap35 tap34 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU36 tap36 tap35 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU37 tap37 tap36 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU38 tap38 tap37 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU39 tap39 tap38 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU40 tap40 tap39 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU41 tap41 tap40 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU42 tap42 tap41 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU43 tap43 tap42 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU44 tap44 tap43 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU45 tap45 tap44 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU46 tap46 tap45 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU47 tap47 tap46 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU48 tap48 tap47 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU49 tap49 tap48 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU50 tap50 tap49 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU51 tap51 tap50 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU52 tap52 tap51 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU53 tap53 tap52 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU54 tap54 tap53 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU55 tap55 tap54 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU56 tap56 tap55 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU57 tap57 tap56 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU58 tap58 tap57 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU59 tap59 tap58 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU60 tap60 tap59 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU61 tap61 tap60 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU62 tap62 tap61 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRU63 tap63 tap62 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=4.99 $ 1.43 k step
+XRT1 u1 tap63 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=170.39 $ 39.5 k, top leg
+XRT2 u2 u1 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=170.39 $ 39.5 k, top leg
+XRT3 u3 u2 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=170.39 $ 39.5 k, top leg
+XRT4 u4 u3 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=170.39 $ 39.5 k, top leg
+XRT5 u5 u4 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=170.39 $ 39.5 k, top leg
+XRT6 u6 u5 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=170.39 $ 39.5 k, top leg
+XRT7 u7 u6 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=170.39 $ 39.5 k, top leg
+XRT8 u8 u7 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=170.39 $ 39.5 k, top leg
+XRT9 VREF u8 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=170.39 $ 39.5 k, top leg
 
 * Binary tree, LSB level at the taps. Every switch is an nmos at 0.30 to 0.50 V with its
 * gate at VDD, so it keeps at least 0.3 V of overdrive at ss, 1.62 V, 0 C.
