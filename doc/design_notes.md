@@ -299,3 +299,38 @@ every decision at +-0.2 mV is right at all three corners.
 The load resistors are ten 36 um units each, which keeps their total length of 360 um, and the
 preamp drop stays 0.66 V at tt, as with one strip. Units of 32.76 um, sized for the heads' share,
 gave 0.60 V, so the length was kept.
+
+## Summer margin after the one-array redraw
+With Rtrim and Rtc moved into the gain array as 29 and 32 of its 50 k units, the extraction
+(`signoff extract signoff/summer.toml summer`) puts 34.4 fF of wiring on the summing node and
+27.9 fF on f_end, against 27.6 and 21.8 fF in the two-array summer. Both sum-end units and every
+switch-side end sit at the right end of the array, beside the switch row, which kept the added
+load inside the 15 fF that the tie margin allows. With the lead capacitor left at 6.5 um, the
+summer alone read 59.1 degrees at ff_hot against 60.2 before. We swept XCL on the extracted cell
+alone at ff_hot (`signoff sim signoff/summer.toml summer_alone --corner ff_hot`): 6.0, 6.5, 7.0 and
+7.5 um squares gave 57.6, 59.1, 60.8 and 62.5 degrees. XCL is now 7.0 um (about 103 fF), which
+covers the new wiring and a little more; the chain's summer_loop then reads 58.9 degrees in tie at
+ff_hot, where the two-array summer read 58.4. The 29 and 32 units of the 50 k unit are 0.6% below
+the former 200 k strings, because the heads take a larger share of a short unit. Rtc is now
+exactly four times Rf, and the mid-code balance moves VOUT by about 0.5 mV, which the calibration
+takes up (trim code 32 at tt, against 31 before).
+
+## Ladder track pitch taken from a cell variable
+The library keeps its channel track pitch in the global `pitch`. The first ladder script set a
+variable of that name to the 3.5 um resistor pitch, which spread every channel track 3.5 um apart.
+LVS still matched, so only the picture showed it. The script's variable is now `unit_pitch`, and
+the cell went from 13,796 to 8,315 um2.
+
+## Trim DAC legs kept as long units
+A w = 1.41 unit is about 230.3 ohm/um times its length plus 277 ohm of heads at tt, so a leg split
+into more units cannot keep both its total length and its value: sixteen units for the four of
+the bottom leg gain 2.2% at the same length. The legs stay as their four and nine long units, laid
+along x across the top of the cell and joined head to head on metal1.
+
+## Trim DAC latch-up rule and shorted bit lines
+Magic's check inside the layout script passed, but the sign-off's full rules found 117 places
+where the nmos tree's first row had n-diffusion more than 15 um from a substrate tap (LU.2). A tap
+strip drawn up to local interconnect now runs under that row across the ring, so the metal1 gate
+stubs cross it. In the first compact floorplan the digital row shared the tree's right-hand
+columns, and tracks arriving from both sides met at one height and shorted D0 to D2 and D3, which
+LVS reported. The digital row now has columns of its own, joined to the tree's by metal4 straps.
