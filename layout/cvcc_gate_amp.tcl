@@ -81,8 +81,6 @@ set hp 3.4
 set hn 2.9
 set hu 1.4
 
-proc reach {count} {expr {($count - 1) * $::pitch}}
-
 lassign [row_terms $prow $pxs 0 1 0] p_sd p_g
 lassign [row_terms $pair_low $lxs 0 -1 0] l_sd l_g
 lassign [row_terms $pair_high $hxs 0 1 0] h_sd h_g
@@ -116,13 +114,6 @@ row_channels u $u_sd $u_g $uy $hu -1
 
 # ---------------------------------------------------------------------------
 # Guard rings, each tied where its supply track crosses the left side
-
-proc tie_ring {x net y1 y2} {
-    foreach t $::tracks {
-        lassign $t channel name a b y
-        if {$name eq $net && $a < $x && $b > $x && $y > $y1 && $y < $y2} {via1 $x $y}
-    }
-}
 
 set ring_left [expr {$x0 - 1.2}]
 set n_right [expr {$pend + 0.5}]

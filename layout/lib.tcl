@@ -135,6 +135,9 @@ proc channel {name terms exits y0 dir} {
 
 proc band {count} {expr {$count * $::pitch}}
 
+# the span of that many levels, from the first track's centre to the last one's
+proc reach {count} {expr {($count - 1) * $::pitch}}
+
 # ---------------------------------------------------------------------------
 # Rows of single-finger devices. A finger is {kind name w l left right gate}, or
 # {tap n|p net}. S/D stubs leave on one side of the row and gate stubs on the other.
@@ -228,18 +231,20 @@ proc string_units {pattern strings} {
     return $units
 }
 
-# place the units with their bottom heads in line; returns {bottom top} terminals
-proc res_array {prefix units x0 ybot dummyl} {
+# Place the units with their bottom heads in line, pitch apart; returns {bottom top} terminals.
+# With draw 0 only the terminals come back, for a trial count of channel levels.
+proc res_array {prefix units x0 ybot dummyl {device sky130_fd_pr__res_high_po_0p35} {w 0.35} \
+        {pitch 1.0} {draw 1}} {
     set bottom {}
     set top {}
     set i 0
     foreach u $units {
         lassign $u nb nt l
         if {$l eq "dummy"} {set l $dummyl}
-        set x [expr {$x0 + $i * 1.0}]
+        set x [expr {$x0 + $i * $pitch}]
         set hl [expr {($l - 0.16)/2.0}]
         set cy [expr {$ybot + $hl + 2.16}]
-        res sky130_fd_pr__res_high_po_0p35 0.35 ${prefix}$i $l $x $cy
+        if {$draw} {res $device $w ${prefix}$i $l $x $cy}
         lappend bottom [list $nb $x [expr {$cy - $hl - 1.1}] m1]
         lappend top [list $nt $x [expr {$cy + $hl + 1.1}] m1]
         incr i
@@ -337,6 +342,15 @@ proc ring {kind x1 y1 x2 y2} {
     }
     foreach {a b c d} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
         rect mcon [expr {$a - 0.085}] [expr {$b + 0.3}] [expr {$c + 0.085}] [expr {$d - 0.3}]
+    }
+}
+
+# Tie a ring to a net wherever one of that net's tracks crosses the ring's side at x,
+# between the ring's y1 and y2
+proc tie_ring {x net y1 y2} {
+    foreach t $::tracks {
+        lassign $t channel name a b y
+        if {$name eq $net && $a < $x && $b > $x && $y > $y1 && $y < $y2} {via1 $x $y}
     }
 }
 

@@ -7,26 +7,6 @@ snap internal
 
 source [file join [file dirname [info script]] lib.tcl]
 
-# Like the library's res_array, for any width-named device and pitch. Unit k of a string
-# joins node k-1 to node k, even nodes at the bottom heads.
-proc res_row {device w pitch prefix units x0 ybot dummyl} {
-    set bottom {}
-    set top {}
-    set i 0
-    foreach u $units {
-        lassign $u nb nt l
-        if {$l eq "dummy"} {set l $dummyl}
-        set x [expr {$x0 + $i * $pitch}]
-        set hl [expr {($l - 0.16)/2.0}]
-        set cy [expr {$ybot + $hl + 2.16}]
-        res $device $w ${prefix}$i $l $x $cy
-        lappend bottom [list $nb $x [expr {$cy - $hl - 1.1}] m1]
-        lappend top [list $nt $x [expr {$cy + $hl + 1.1}] m1]
-        incr i
-    }
-    return [list $bottom $top]
-}
-
 # ---------------------------------------------------------------------------
 # Strings
 
@@ -71,8 +51,8 @@ lappend probe [list VSS $ring_x1 0 m1]
 set ring_y1 0.0
 set ybot [expr {$ring_y1 + 0.9 + [band [track_count $probe]] + 0.3}]
 
-lassign [res_row sky130_fd_pr__res_high_po_2p85 2.85 $unit_pitch XR $units $x0 $ybot $unit_l] bottom top
-lassign [res_row sky130_fd_pr__res_high_po_0p35 0.35 $rc_pitch XC $rc_units $rc_x0 $ybot $rc_l] rc_bottom rc_top
+lassign [res_array XR $units $x0 $ybot $unit_l sky130_fd_pr__res_high_po_2p85 2.85 $unit_pitch] bottom top
+lassign [res_array XC $rc_units $rc_x0 $ybot $rc_l sky130_fd_pr__res_high_po_0p35 0.35 $rc_pitch] rc_bottom rc_top
 
 # the ring's west side ties VSS into the bottom channel
 set bottom [concat $bottom $rc_bottom [list [list VSS $ring_x1 [expr {$ybot - 0.3}] m1]]]

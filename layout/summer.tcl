@@ -119,8 +119,6 @@ set hn 8.9
 set hs 3.4
 set h1 [expr {($r50 - 0.16)/2.0 + 2.16}]
 
-proc reach {count} {expr {($count - 1) * $::pitch}}
-
 lassign [row_terms $prow $pxs 0 1 0] p_sd p_g
 lassign [row_terms $nrow $nxs 0 -1 0] n_sd n_g
 lassign [row_terms $srow $sxs 0 -1 0] s_sd s_g
@@ -165,13 +163,6 @@ route_channel at $a1_top [expr {$a1top + 0.3}] 1
 
 # ---------------------------------------------------------------------------
 # Guard rings, each tied where its supply track crosses the left side
-
-proc tie_ring {x net y1 y2} {
-    foreach t $::tracks {
-        lassign $t channel name a b y
-        if {$name eq $net && $a < $x && $b > $x && $y > $y1 && $y < $y2} {via1 $x $y}
-    }
-}
 
 set ring_left [expr {$x0 - 1.2}]
 set ring_right [expr {$xl + 0.3}]

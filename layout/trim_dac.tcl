@@ -7,26 +7,6 @@ snap internal
 
 source [file join [file dirname [info script]] lib.tcl]
 
-# Like the library's res_array, for any width-named device and pitch. Unit k of a string
-# joins node k-1 to node k, even nodes at the bottom heads.
-proc res_row {device w pitch prefix units x0 ybot dummyl {draw 1}} {
-    set bottom {}
-    set top {}
-    set i 0
-    foreach u $units {
-        lassign $u nb nt l
-        if {$l eq "dummy"} {set l $dummyl}
-        set x [expr {$x0 + $i * $pitch}]
-        set hl [expr {($l - 0.16)/2.0}]
-        set cy [expr {$ybot + $hl + 2.16}]
-        if {$draw} {res $device $w ${prefix}$i $l $x $cy}
-        lappend bottom [list $nb $x [expr {$cy - $hl - 1.1}] m1]
-        lappend top [list $nt $x [expr {$cy + $hl + 1.1}] m1]
-        incr i
-    }
-    return [list $bottom $top]
-}
-
 # A resistor lying along x, its lower left corner at x y: the generator draws it upright and
 # the rotation keeps that corner. Returns the x of its two heads.
 proc res_across {device name l x y} {
@@ -161,8 +141,8 @@ set hp [expr {1 / 2.0 + 0.9}]
 
 # the string's terms without its dummies, which are strapped to the ring instead
 proc string_terms {ybot draw} {
-    lassign [res_row sky130_fd_pr__res_high_po_1p41 1.41 $::p XRS $::string_units $::xs $ybot \
-        $::step_l $draw] bottom top
+    lassign [res_array XRS $::string_units $::xs $ybot $::step_l sky130_fd_pr__res_high_po_1p41 \
+        1.41 $::p $draw] bottom top
     list [lrange $bottom 1 end-1] [lrange $top 1 end-1]
 }
 lassign [string_terms 0 0] sb st
