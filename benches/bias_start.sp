@@ -2,11 +2,11 @@ bias_start: bias_gen start-up in the core on an EN step, a fast VDD ramp and a f
 .include $ROOT/levels/readout_core.spice
 .include $ROOT/levels/isfet_site.spice
 
-* supplies and enable: copy a steps EN at 2 us, drops it at 100 us and raises it at 130 us
+* supplies and enable: copy a steps EN at 2 us, drops it at 40 us and raises it at 70 us
 VDDA vdda 0 {vdd}
 VDDB vddb 0 PWL(0 0 10u {vdd})
 VDDD vddd 0 {vdd}
-VENA ena_src 0 PWL(0 0 2u 0 2.01u {vdd} 100u {vdd} 100.01u 0 130u 0 130.01u {vdd})
+VENA ena_src 0 PWL(0 0 2u 0 2.01u {vdd} 40u {vdd} 40.01u 0 70u 0 70.01u {vdd})
 RENA ena_src ena 1k
 
 * bench reference, 1.2 V through 100 ohm for each copy
@@ -15,9 +15,9 @@ RREFA vref_src vrefa 100
 RREFB vref_src vrefb 100
 RREFD vref_src vrefd 100
 
-* A bench nfet pulls copy a's VN to VSS from 160 to 165 us, which collapses the reference
+* A bench nfet pulls copy a's VN to VSS from 78 to 83 us, which collapses the reference
 * current with EN high.
-VFORCE force 0 PWL(0 0 160u 0 160.01u {vdd} 165u {vdd} 165.01u 0)
+VFORCE force 0 PWL(0 0 78u 0 78.01u {vdd} 83u {vdd} 83.01u 0)
 XFORCE xa.xbias.vn force 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Copies a and b are the whole analog core in run mode at code 32, so every bias output drives
@@ -55,14 +55,14 @@ CTD vtd 0 20f
 set num_threads=1
 save time v(vdda) v(vddb) v(ena) v(oka) v(okb) v(xa.xbias.ns) v(xb.xbias.ns)
 save v(vrefd) i(VDDD) i(VISD) i(VIGD) i(VIUD) i(VICD) i(VIED)
-tran 5n 185u 0 20n
+tran 5n 91u 0 20n
 
 * the reference current is read as its drop across Rs
 let ten = 2u
-let toff = 100u
-let tre = 130u
-let tco = 160u
-let tcr = 165u
+let toff = 40u
+let tre = 70u
+let tco = 78u
+let tcr = 83u
 let ia = v(xa.xbias.ns)
 let ib = v(xb.xbias.ns)
 let last = length(time) - 1
@@ -132,11 +132,11 @@ echo "ie_pnp_ua = $&ipnp"
 
 * bias_gen supply current with EN high and EN low, averaged over quiet windows
 * A single sample of a transient supply current is only good to a few 100 nA, so we average.
-let onwin = (time gt 70u) * (time lt 95u)
-let offwin2 = (time gt 110u) * (time lt 125u)
+let onwin = (time gt 18u) * (time lt 38u)
+let offwin2 = (time gt 50u) * (time lt 65u)
 let qon = integ(i(VDDD) * onwin)
 let qoff = integ(i(VDDD) * offwin2)
-let idd_on = -qon[last] / 25u * 1e6
+let idd_on = -qon[last] / 20u * 1e6
 let idd_off = -qoff[last] / 15u * 1e9
 echo "idd_en_ua = $&idd_on"
 echo "idd_off_na = $&idd_off"
