@@ -12,7 +12,7 @@ Rref_source vref_source vref 100
 Ven_source en_source 0 {vdd}
 Ren_source en_source en 50
 
-* IB_CMP from bias_gen through an ammeter. A whole chain here makes the 230 us transient 30
+* IB_CMP from bias_gen through an ammeter. A whole chain here makes the 130 us transient 30
 * times slower, so each other bias output goes into a copy of its block's input diode and
 * IE_PNP into pnp_core, which load bias_gen as the chain does.
 Xbias vdd 0 en vref bias_ok ib_src ib_gate ib_sum ib_cmp_out ie_pnp bias_gen
@@ -28,16 +28,16 @@ Xpnp e_pnp vt 0 pnp_core
 Xladder vref 0 vsref vcm vdref vtc d ref_ladder
 Rdrain d 0 90k
 
-* INP: 6 mV ramp up over 100 us and back, through the summer's output impedance and load.
-* VGAIN carries only the AC input for the preamp gain.
-VRAMP src 0 PWL(0 0.747 5u 0.747 105u 0.753 110u 0.753 210u 0.747)
+* INP: 6 mV ramp up over 50 us and back (120 uV a decision), through the summer's output
+* impedance and load. VGAIN carries only the AC input for the preamp gain.
+VRAMP src 0 PWL(0 0.747 5u 0.747 55u 0.753 60u 0.753 110u 0.747)
 VGAIN src_gain src dc 0 ac 1
 RS src_gain inp 1k
 CINP inp 0 2p
 
-* 1 MHz clock with falling edges at 0.5 us + n us, and EN dropping at 212 us for the idle current
+* 1 MHz clock with falling edges at 0.5 us + n us, and EN dropping at 112 us for the idle current
 VCLK clk 0 PULSE({vdd} 0 0.5u 10n 10n 490n 1u)
-VEN cmp_en 0 PWL(0 {vdd} 212u {vdd} 212.01u 0)
+VEN cmp_en 0 PWL(0 {vdd} 112u {vdd} 112.01u 0)
 
 * The latch decides within 2 ns of its tail turning on. This source only places time points
 * every 0.5 ns through each decision and through each reset, since a coarser step there flips
@@ -83,7 +83,7 @@ echo "preamp_gain = $&gain"
 
 * offset: input at the first high decision on the way up and the first low one on the way down
 save v(cmp) v(half) v(inp) v(vcm) i(vddc) i(Vib_cmp)
-tran 10n 230u
+tran 10n 130u
 let bias_low = vecmin(i(Vib_cmp))
 if bias_low < 1e-6
   echo "error: bias_gen stopped during the ramp"
@@ -92,7 +92,7 @@ end
 let tup = -1
 let tdn = -1
 meas tran tup when v(cmp)=v(half) rise=1 from=5u > /dev/null
-meas tran tdn when v(cmp)=v(half) fall=1 from=106u > /dev/null
+meas tran tdn when v(cmp)=v(half) fall=1 from=56u > /dev/null
 if tup < 0 or tdn < 0
   echo "error: the comparator did not switch within the ramp"
   quit 1
@@ -118,9 +118,17 @@ echo "offset_edge_mv = $&offset_edge"
 echo "vcm_kick_at_out_mv = $&kick"
 echo "decision_delay_ns = $&delay"
 
-* supply current of the cell, EN high and EN low
-meas tran ion avg i(vddc) from=10u to=200u > /dev/null
-meas tran ioff avg i(vddc) from=220u to=230u > /dev/null
+* Supply current of the cell, EN high and EN low. The idle current still falls for several
+* us after EN drops (4.6 nA averaged over 4 to 8 us against 2.6 nA over 8 to 18 us at tt), so
+* its window starts 8 us after the drop.
+let ion = 1
+let ioff = 1
+meas tran ion avg i(vddc) from=10u to=100u > /dev/null
+meas tran ioff avg i(vddc) from=120u to=130u > /dev/null
+if ion > 0.5 or ioff > 0.5
+  echo "error: supply current not measured"
+  quit 1
+end
 let idd_on = -1e6 * ion
 let idd_off = -1e6 * ioff
 echo "idd_en_ua = $&idd_on"

@@ -37,16 +37,22 @@ set logic_p {
     {tap n VDD}
 }
 
-# latch tail split in two so that the row mirrors exactly
+# Latch tail split in two so that the row mirrors exactly. Each latch device is two
+# half-width fingers, drain left and drain right, so both devices of a matched pair carry
+# current in both directions while the row stays a mirror image about the axis.
 set latch_n {
     {tap p VSS}
     {n XIBN 0.5 0.15 rst VSS ob}
-    {n XLD 2 0.5 ob db oa}
-    {n XLB 4 1 db ltail neg}
+    {n XLDa 1 0.5 ob db oa}
+    {n XLDb 1 0.5 db ob oa}
+    {n XLBa 2 1 db ltail neg}
+    {n XLBb 2 1 ltail db neg}
     {n XLTa 0.5 0.5 ltail VSS clke}
     {n XLTb 0.5 0.5 VSS ltail clke}
-    {n XLA 4 1 ltail da pos}
-    {n XLC 2 0.5 da oa ob}
+    {n XLAb 2 1 da ltail pos}
+    {n XLAa 2 1 ltail da pos}
+    {n XLCb 1 0.5 oa da ob}
+    {n XLCa 1 0.5 da oa ob}
     {n XIAN 0.5 0.15 VSS set oa}
     {tap p VSS}
 }
@@ -56,9 +62,11 @@ set latch_p {
     {p XIBP 1 0.15 VDD rst ob}
     {p XPD 1 0.15 db VDD clke}
     {p XPB 1 0.15 VDD ob clke}
-    {p XLF 2 0.5 ob VDD oa}
+    {p XLFa 1 0.5 ob VDD oa}
+    {p XLFb 1 0.5 VDD ob oa}
     {tap n VDD}
-    {p XLE 2 0.5 VDD oa ob}
+    {p XLEb 1 0.5 oa VDD ob}
+    {p XLEa 1 0.5 VDD oa ob}
     {p XPA 1 0.15 oa VDD clke}
     {p XPC 1 0.15 VDD da clke}
     {p XIAP 1 0.15 set VDD oa}
@@ -142,6 +150,7 @@ proc signal_terms {terms} {without_nets $terms {VDD VSS}}
 # mirrored pair take one level when their spans clear each other, else adjacent levels,
 # so a pair that never crosses the axis gets mirror-image tracks.
 set mirror [dict create neg pos db da rst set oa.l ob.r oa.r ob.l INP INN]
+for {set k 1} {$k < 10} {incr k} {dict set mirror rn$k rp$k}
 dict for {a b} $mirror {dict set mirror $b $a}
 
 proc fits {occupied a b} {
@@ -198,10 +207,11 @@ proc sided {terms} {
 proc band_of {terms} {band [track_count $terms]}
 
 # ---------------------------------------------------------------------------
-# Side columns, innermost first, with the supply rails outside them
+# Side columns, innermost first, with the supply rails outside them. INP and INN sit next to
+# neg and pos, each behind a VSS shield column that keeps clke, qb and OUT off them.
 
-set left_nets {neg db ob.l rst oa.l ptail clke INP qb CLK EN IB}
-set right_nets {pos da oa.r set ob.r ptail clke INN OUT enb nbias}
+set left_nets {neg INP shield db ob.l rst oa.l ptail clke qb CLK EN IB}
+set right_nets {pos INN shield da oa.r set ob.r ptail clke OUT enb nbias}
 
 set res_pitch 1.5
 set pattern {D A B B A A B B A A B A B B A A B B A A B D}
@@ -318,7 +328,14 @@ set unit_l 36
 set loads [dict create \
     A [list {VDD rn1 rn2 rn3 rn4 rn5 rn6 rn7 rn8 rn9 neg} [lrepeat 10 $unit_l]] \
     B [list {VDD rp1 rp2 rp3 rp4 rp5 rp6 rp7 rp8 rp9 pos} [lrepeat 10 $unit_l]]]
-set units [string_units $pattern $loads]
+# XRL1 counts its units from the right end and XRL2 from the left, so the two strings are
+# mirror images and neg and pos each leave the array on their own side
+proc mirrored_units {pattern strings} {
+    set from_left [string_units $pattern $strings]
+    set from_right [lreverse [string_units [lreverse $pattern] $strings]]
+    lmap s $pattern a $from_left b $from_right {expr {$s eq "A" ? $b : $a}}
+}
+set units [mirrored_units $pattern $loads]
 
 set hl [expr {($unit_l - 0.16) / 2.0}]
 set x0 [expr {-([llength $units] - 1) * $res_pitch / 2.0}]
@@ -405,6 +422,17 @@ foreach {name cx w net flip} $caps {
 route_channel caps $cterms [expr {$capbot - 0.3}] -1
 
 columns
+
+# Shield columns from the lowest strap up to the top of INP and INN, tied to each VSS strap
+set shield_top [tcl::mathfunc::max {*}[lmap p [concat [dict get $::exits INP] [dict get $::exits INN]] {lindex $p 1}]]
+set shield_bottom [expr {[tcl::mathfunc::min {*}[lmap s $straps {lindex $s 1}]] - 0.5}]
+foreach x [list [dict get $left_col shield] [dict get $right_col shield]] {
+    rect metal3 [expr {$x - 0.2}] $shield_bottom [expr {$x + 0.2}] [expr {$shield_top + 0.25}]
+    foreach s $straps {
+        lassign $s net y
+        if {$net eq "VSS"} {via2 $x $y}
+    }
+}
 
 # ---------------------------------------------------------------------------
 # Supply rails outside the columns, tied to every strap of their net

@@ -15,13 +15,15 @@ set x0 [expr {[llength $left_nets] * 1.0 + 1.5}]
 # ---------------------------------------------------------------------------
 # Device rows
 
-# mirror load, ABBA
+# mirror load, ABBA between shorted dummies
 set n1row {
     {tap p VSS}
+    {n XMDM1 3 8 VSS VSS VSS}
     {n XM3a 3 8 VSS n2 n2}
     {n XM4a 3 8 n1 VSS n2}
     {n XM4b 3 8 VSS n1 n2}
     {n XM3b 3 8 n2 VSS n2}
+    {n XMDM2 3 8 VSS VSS VSS}
     {tap p VSS}
 }
 
