@@ -87,15 +87,15 @@ lassign [row_terms $pair_high $hxs 0 1 0] h_sd h_g
 lassign [row_terms $urow $uxs 0 -1 0] u_sd u_g
 
 set n_bottom 1.0
-set py [expr {$n_bottom + 0.8 + [reach [track_count $p_g]] + 0.3 + $hp}]
-set n_top [expr {$py + $hp + 0.3 + [reach [track_count $p_sd]] + 0.8}]
+set py [row_centre $n_bottom $p_g $hp]
+set n_top [channel_top $py $p_sd $hp]
 set p_bottom [expr {$n_top + 2.5}]
-set ly [expr {$p_bottom + 0.8 + [reach [track_count $l_sd]] + 0.3 + $hn}]
-set gates_top [expr {$ly + $hn + 0.3 + [reach [track_count $l_g]]}]
-set hy [expr {$gates_top + 0.6 + [reach [track_count $h_g]] + 0.3 + $hn}]
-set p_top [expr {$hy + $hn + 0.3 + [reach [track_count $h_sd]] + 0.8}]
-set uy [expr {$p_top + 0.8 + [reach [track_count $u_sd]] + 0.3 + $hu}]
-set u_top [expr {$uy + $hu + 0.3 + [reach [track_count $u_g]]}]
+set ly [row_centre $p_bottom $l_sd $hn]
+set gates_top [channel_top $ly $l_g $hn 0]
+set hy [row_centre $gates_top $h_g $hn 0.6]
+set p_top [channel_top $hy $h_sd $hn]
+set uy [row_centre $p_top $u_sd $hu]
+set u_top [channel_top $uy $u_g $hu 0]
 
 row_draw $prow $pxs $py 1.5 1
 row_draw $pair_low $lxs $ly 2.0 -1

@@ -138,6 +138,15 @@ proc band {count} {expr {$count * $::pitch}}
 # the span of that many levels, from the first track's centre to the last one's
 proc reach {count} {expr {($count - 1) * $::pitch}}
 
+# Stacking rows upward: the centre of a row of half height half whose channel of these terms
+# starts gap above y, and the top of a row's channel of these terms, gap beyond its last track
+proc row_centre {y terms half {gap 0.8}} {
+    expr {$y + $gap + [reach [track_count $terms]] + 0.3 + $half}
+}
+proc channel_top {cy terms half {gap 0.8}} {
+    expr {$cy + $half + 0.3 + [reach [track_count $terms]] + $gap}
+}
+
 # ---------------------------------------------------------------------------
 # Rows of single-finger devices. A finger is {kind name w l left right gate}, or
 # {tap n|p net}. S/D stubs leave on one side of the row and gate stubs on the other.

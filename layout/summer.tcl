@@ -133,17 +133,17 @@ foreach u $units1 {
 }
 
 set n_bottom 1.0
-set py [expr {$n_bottom + 0.8 + [reach [track_count $p_g]] + 0.3 + $hp}]
-set n_top [expr {$py + $hp + 0.3 + [reach [track_count $p_sd]] + 0.8}]
+set py [row_centre $n_bottom $p_g $hp]
+set n_top [channel_top $py $p_sd $hp]
 set p_bottom [expr {$n_top + 2.5}]
-set ny [expr {$p_bottom + 0.8 + [reach [track_count $n_sd]] + 0.3 + $hn}]
-set n_gates_top [expr {$ny + $hn + 0.3 + [reach [track_count $n_g]]}]
-set sy [expr {$n_gates_top + 0.6 + [reach [track_count $s_sd]] + 0.3 + $hs}]
-set p_top [expr {$sy + $hs + 0.3 + [reach [track_count $s_g]] + 0.8}]
+set ny [row_centre $p_bottom $n_sd $hn]
+set n_gates_top [channel_top $ny $n_g $hn 0]
+set sy [row_centre $n_gates_top $s_sd $hs 0.6]
+set p_top [channel_top $sy $s_g $hs]
 set a_bottom [expr {$p_top + 2.5}]
-set a1bot [expr {$a_bottom + 0.8 + [reach [track_count $probe_bottom]] + 0.3}]
+set a1bot [row_centre $a_bottom $probe_bottom 0]
 set a1top [expr {$a1bot + 2 * $h1}]
-set a_top [expr {$a1top + 0.3 + [reach [track_count $probe_top]] + 0.8}]
+set a_top [channel_top $a1top $probe_top 0]
 
 row_draw $prow $pxs $py 6.0 1
 row_draw $nrow $nxs $ny 6.0 -1
