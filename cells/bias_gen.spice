@@ -23,33 +23,40 @@ XMN2_8 X VN NS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 
 * cascode keeps the drain of MN2 near 0.21 V, so VDD no longer modulates the current through DIBL.
 * W=8 L=0.5 (gm/ID 22) is wide for a low VGS and short for little gate charge on VP and VC.
 XMC_1 VP VC X VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* ramp compensation
+* VP follows VDD on a supply ramp, and the current for its 11 fF or so to still nets comes
+* through XMPB, so the mirror runs high until the ramp stops. XCRAMP feeds C dVDD/dt into X,
+* where it is taken off XMC_1's share and cancels that current. 2.5 x 2.5 um is 14.0 fF at tt
+* (11.6 to 16.8 fF over the cap corners), which with 1.1 fF of wiring gives the 15 fF from X
+* to VDD that settles IB_SRC within 1% before a 10 us ramp ends.
+XCRAMP VDD X sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 * RC lifts the cascode gate I x RC (about 0.2 V) above VN
-XRC1 VC rc1 VSS sky130_fd_pr__res_high_po w=1.41 l=68
-XRC2 rc1 rc2 VSS sky130_fd_pr__res_high_po w=1.41 l=68
-XRC3 rc2 rc3 VSS sky130_fd_pr__res_high_po w=1.41 l=68
-XRC4 rc3 rc4 VSS sky130_fd_pr__res_high_po w=1.41 l=68
-XRC5 rc4 rc5 VSS sky130_fd_pr__res_high_po w=1.41 l=68
-XRC6 rc5 rc6 VSS sky130_fd_pr__res_high_po w=1.41 l=68
-XRC7 rc6 rc7 VSS sky130_fd_pr__res_high_po w=1.41 l=68
-XRC8 rc7 rc8 VSS sky130_fd_pr__res_high_po w=1.41 l=68
-XRC9 rc8 rc9 VSS sky130_fd_pr__res_high_po w=1.41 l=68
-XRC10 rc9 rc10 VSS sky130_fd_pr__res_high_po w=1.41 l=68
-XRC11 rc10 rc11 VSS sky130_fd_pr__res_high_po w=1.41 l=68
-XRC12 rc11 VN VSS sky130_fd_pr__res_high_po w=1.41 l=68
+XRC1 VC rc1 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=68
+XRC2 rc1 rc2 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=68
+XRC3 rc2 rc3 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=68
+XRC4 rc3 rc4 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=68
+XRC5 rc4 rc5 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=68
+XRC6 rc5 rc6 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=68
+XRC7 rc6 rc7 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=68
+XRC8 rc7 rc8 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=68
+XRC9 rc8 rc9 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=68
+XRC10 rc9 rc10 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=68
+XRC11 rc10 rc11 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=68
+XRC12 rc11 VN VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=68
 * RS: five units set 1.0 uA at tt
-XRS1 NS rs1 VSS sky130_fd_pr__res_high_po w=1.41 l=68
-XRS2 rs1 rs2 VSS sky130_fd_pr__res_high_po w=1.41 l=68
-XRS3 rs2 rs3 VSS sky130_fd_pr__res_high_po w=1.41 l=68
-XRS4 rs3 rs4 VSS sky130_fd_pr__res_high_po w=1.41 l=68
-XRS5 rs4 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=68
+XRS1 NS rs1 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=68
+XRS2 rs1 rs2 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=68
+XRS3 rs2 rs3 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=68
+XRS4 rs3 rs4 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=68
+XRS5 rs4 VSS VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=68
 
 * start-up
 * RK feeds about 0.5 uA into VN until a unit copy into RQ (2 Mohm) passes the KB inverter at
 * about 30% of the final current. RQ is switched off once the detector fires, so the start-up
 * draws nothing in normal operation.
 XMQ S2 VP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRQ1 S2 rq1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRQ2 rq1 NQ VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRQ1 S2 rq1 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=1000
+XRQ2 rq1 NQ VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=1000
 XMQS NQ DB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMQS2 NQ ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMQN KB S2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -58,8 +65,8 @@ XMQN2 KD KB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.12
 XMQP2 KD KB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMK1 K1 ENB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMK2 K2 KD K1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRK1 K2 rk1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRK2 rk1 VN VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRK1 K2 rk1 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=1000
+XRK2 rk1 VN VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=1000
 
 * power-down
 XMOFF1 VP EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -105,20 +112,20 @@ XMX_5 D VN NX VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 p
 XMX_6 D VN NX VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMX_7 D VN NX VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMX_8 D VN NX VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRX1 NX rx1 VSS sky130_fd_pr__res_high_po w=1.41 l=68
-XRX2 rx1 rx2 VSS sky130_fd_pr__res_high_po w=1.41 l=68
-XRX3 rx2 rx3 VSS sky130_fd_pr__res_high_po w=1.41 l=68
-XRX4 rx3 rx4 VSS sky130_fd_pr__res_high_po w=1.41 l=68
-XRX5 rx4 rx5 VSS sky130_fd_pr__res_high_po w=1.41 l=68
-XRX6 rx5 rx6 VSS sky130_fd_pr__res_high_po w=1.41 l=68
-XRX7 rx6 rx7 VSS sky130_fd_pr__res_high_po w=1.41 l=68
-XRX8 rx7 rx8 VSS sky130_fd_pr__res_high_po w=1.41 l=68
-XRX9 rx8 rx9 VSS sky130_fd_pr__res_high_po w=1.41 l=68
-XRX10 rx9 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=68
-XRPD1 D rpd1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRPD2 rpd1 rpd2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRPD3 rpd2 rpd3 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XRPD4 rpd3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRX1 NX rx1 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=68
+XRX2 rx1 rx2 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=68
+XRX3 rx2 rx3 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=68
+XRX4 rx3 rx4 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=68
+XRX5 rx4 rx5 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=68
+XRX6 rx5 rx6 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=68
+XRX7 rx6 rx7 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=68
+XRX8 rx7 rx8 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=68
+XRX9 rx8 rx9 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=68
+XRX10 rx9 VSS VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=68
+XRPD1 D rpd1 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=1000
+XRPD2 rpd1 rpd2 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=1000
+XRPD3 rpd2 rpd3 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=1000
+XRPD4 rpd3 VSS VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=1000
 XMI1N DB D VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI1P DB D VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMI2N DD DB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -126,34 +133,34 @@ XMI2P DD DB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.24
 
 * supply divider, 6 + 5 units of 164 kohm, VDIV = 5/11 VDD
 XMSW1 DTOP ENB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRV1 DTOP rv1 VSS sky130_fd_pr__res_high_po w=0.35 l=164
-XRV2 rv1 rv2 VSS sky130_fd_pr__res_high_po w=0.35 l=164
-XRV3 rv2 rv3 VSS sky130_fd_pr__res_high_po w=0.35 l=164
-XRV4 rv3 rv4 VSS sky130_fd_pr__res_high_po w=0.35 l=164
-XRV5 rv4 rv5 VSS sky130_fd_pr__res_high_po w=0.35 l=164
-XRV6 rv5 VDIV VSS sky130_fd_pr__res_high_po w=0.35 l=164
-XRV7 VDIV rv7 VSS sky130_fd_pr__res_high_po w=0.35 l=164
-XRV8 rv7 rv8 VSS sky130_fd_pr__res_high_po w=0.35 l=164
-XRV9 rv8 rv9 VSS sky130_fd_pr__res_high_po w=0.35 l=164
-XRV10 rv9 rv10 VSS sky130_fd_pr__res_high_po w=0.35 l=164
-XRV11 rv10 NB VSS sky130_fd_pr__res_high_po w=0.35 l=164
+XRV1 DTOP rv1 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=164
+XRV2 rv1 rv2 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=164
+XRV3 rv2 rv3 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=164
+XRV4 rv3 rv4 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=164
+XRV5 rv4 rv5 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=164
+XRV6 rv5 VDIV VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=164
+XRV7 VDIV rv7 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=164
+XRV8 rv7 rv8 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=164
+XRV9 rv8 rv9 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=164
+XRV10 rv9 rv10 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=164
+XRV11 rv10 NB VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=164
 * RH is shorted until VDD is good, which moves the falling threshold about 5 mV down
-XRH NB VSS VSS sky130_fd_pr__res_high_po w=0.35 l=4
+XRH NB VSS VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=4
 XMH NB OKB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * reference divider, VRD = 7/12 VREF = 0.70 V, so the threshold is 0.70 x 11/5 = 1.54 V
-XRR1 VREF rr1 VSS sky130_fd_pr__res_high_po w=0.35 l=164
-XRR2 rr1 rr2 VSS sky130_fd_pr__res_high_po w=0.35 l=164
-XRR3 rr2 rr3 VSS sky130_fd_pr__res_high_po w=0.35 l=164
-XRR4 rr3 rr4 VSS sky130_fd_pr__res_high_po w=0.35 l=164
-XRR5 rr4 VRD VSS sky130_fd_pr__res_high_po w=0.35 l=164
-XRR6 VRD rr6 VSS sky130_fd_pr__res_high_po w=0.35 l=164
-XRR7 rr6 rr7 VSS sky130_fd_pr__res_high_po w=0.35 l=164
-XRR8 rr7 rr8 VSS sky130_fd_pr__res_high_po w=0.35 l=164
-XRR9 rr8 rr9 VSS sky130_fd_pr__res_high_po w=0.35 l=164
-XRR10 rr9 rr10 VSS sky130_fd_pr__res_high_po w=0.35 l=164
-XRR11 rr10 rr11 VSS sky130_fd_pr__res_high_po w=0.35 l=164
-XRR12 rr11 NR VSS sky130_fd_pr__res_high_po w=0.35 l=164
+XRR1 VREF rr1 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=164
+XRR2 rr1 rr2 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=164
+XRR3 rr2 rr3 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=164
+XRR4 rr3 rr4 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=164
+XRR5 rr4 VRD VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=164
+XRR6 VRD rr6 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=164
+XRR7 rr6 rr7 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=164
+XRR8 rr7 rr8 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=164
+XRR9 rr8 rr9 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=164
+XRR10 rr9 rr10 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=164
+XRR11 rr10 rr11 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=164
+XRR12 rr11 NR VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=164
 XMSW2 NR EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * comparator
