@@ -10,11 +10,12 @@ SAR_SO     := $(BUILD)/sar/sar_cal_cosim.so
 GMID       := $(BUILD)/gmid/nfet_01v8.csv
 LAYOUT_CELLS := $(filter-out lib,$(basename $(notdir $(wildcard layout/*.tcl))))
 LAYOUTS    := $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
+LUMPED     := $(LAYOUT_CELLS:%=$(BUILD)/extracted/%.lumped.spice)
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all models sar gmid layout layout-pictures test signoff chain slow-ramp tc-mismatch crossings cpu-times calibration-record datasheet model-records clean
+.PHONY: all models sar gmid layout extracted layout-pictures test signoff chain slow-ramp tc-mismatch crossings cpu-times calibration-record datasheet model-records clean
 
-all: models sar gmid layout
+all: models sar gmid layout extracted
 
 models: $(ISFET_OSDI) $(CHAIN_OSDI)
 
@@ -23,6 +24,8 @@ sar: $(SAR_SO)
 gmid: $(GMID)
 
 layout: $(LAYOUTS)
+
+extracted: $(LUMPED)
 
 $(BUILD)/models/%.osdi: models/%.va
 	mkdir -p $(dir $@)
@@ -42,6 +45,13 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/lib.tcl
 	cd $(BUILD)/layout/$* && LAYOUT_GDS=$(CURDIR)/$@ magic -dnull -noconsole -rcfile $(MAGICRC) \
 		$(CURDIR)/$< < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	test -f $@
+
+# The chain simulates each drawn cell from its extraction with couplings under 0.2 fF moved to
+# ground, which keeps every net's capacitance and roughly halves the matrix's extra non-zeros.
+$(BUILD)/extracted/%.lumped.spice: $(BUILD)/layout/%.gds cells/%.spice signoff/%.toml scripts/lump_couplings.py
+	mkdir -p $(dir $@)
+	signoff extract signoff/$*.toml $* > $(BUILD)/extracted/$*.log 2>&1 || { tail -20 $(BUILD)/extracted/$*.log; exit 1; }
+	$(PYTHON) scripts/lump_couplings.py $(BUILD)/extracted/$*.spice $@
 
 $(GMID): scripts/gmid.py
 	$(PYTHON) scripts/gmid.py --out $(BUILD)/gmid

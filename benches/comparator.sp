@@ -52,12 +52,10 @@ RMARK mark 0 1k
 
 Xcmp vddc 0 ib_cmp cmp_en clk inp vcm cmp comparator
 
-* estimated wiring between blocks, 20 fF a net, none on the drawn pnp_core's nets
+* estimated wiring, 20 fF a net, on the nets to the bench's stand-ins and sources
 Cw_ib_src ib_src 0 20f
 Cw_ib_gate ib_gate 0 20f
 Cw_ib_sum ib_sum 0 20f
-Cw_ib_cmp ib_cmp 0 20f
-Cw_vcm vcm 0 20f
 Cw_vref vref 0 20f
 Cw_cmp cmp 0 20f
 Cw_bias_ok bias_ok 0 20f

@@ -63,12 +63,6 @@ Cload vout 0 2p
 Rload vout 0 1Meg
 
 * estimated wiring, as in readout_core
-Cw_ib_src ib_src 0 20f
-Cw_ib_gate ib_gate 0 20f
-Cw_ib_cmp ib_cmp 0 20f
-Cw_vsref vsref 0 20f
-Cw_vcm vcm 0 20f
-Cw_vdref vdref 0 20f
 Cw_vref vref 0 20f
 Cw_d d 0 20f
 Cw_s s 0 20f

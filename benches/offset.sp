@@ -34,9 +34,6 @@ Xsar vdd 0 en clk bias_ok cmp d0 d1 d2 d3 d4 d5 tie cmp_en done sar_link
 * next stage and estimated wiring
 Cload vout 0 2p
 Rload vout 0 1Meg
-Cw_vcm vcm 0 20f
-Cw_vtrim vtrim 0 20f
-Cw_vout vout 0 20f
 Cw_cmp cmp 0 20f
 
 .control

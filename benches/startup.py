@@ -14,8 +14,11 @@ Vdd vdd 0 {vdd}
 Ven_source en_source 0 pwl 0 0 5u 0 5.01u {vdd}
 Ren_source en_source en 50
 """,
+    # The ramp starts a quarter period in. From time 0, en and the clock's high level, both on
+    # VDD, crossed the logic threshold together on a clock edge (0.7 of a 10 us ramp is 7 us)
+    # at every corner, and d_cosim can drop one of two input changes that fall in one step.
     "ramp": """
-Vdd vdd 0 pwl 0 0 10u {vdd}
+Vdd vdd 0 pwl 0 0 0.25u 0 10.25u {vdd}
 Ren_tie vdd en 50
 """,
 }

@@ -6,7 +6,9 @@ plan and hunted for faults they could show by hand calculation. A second reading
 two more cases (S1 and S2), and the change made for them was itself reviewed the same way (S3 to S10).
 A reading of the first whole chain raised R10 to R13, and the plan for the drawn core and the model
 raised P1 to P5. A reading of the finished chain raised D1 to D4 and H1, and the plan for the
-drawn front end raised Q1, Q3 and Q5.
+drawn front end raised Q1, Q3 and Q5. The layouts of the finished chain and of the drawn front end
+raised L1 to L9, and the plan for the readout core drawn whole raised Q2, Q4 and its own S1 to S5;
+those are in the second table, whose S ids are not the S rows of the first.
 Each case below is kept with its fix and the bench or run that covers it. "Open" means the case is
 still listed in ``signoff/pending``.
 
@@ -320,3 +322,102 @@ still listed in ``signoff/pending``.
        commit with its passing configuration and its layout key together; the other redraws move
        to the stage that assembles the macro.
      - ``signoff/cvcc_src_amp.toml``, ``signoff/cvcc_gate_amp.toml``, ``signoff/comparator.toml``.
+
+Readout core cells drawn
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - medium
+     - The summer was 90 x 260 um with a 7,920 um2 empty rectangle, because Rtrim and Rtc stood in
+       200 um units in a second array.
+     - Rtrim and Rtc are 29 and 32 of the 50 k unit in the one gain array; the cell is 21,340 um2
+       against 24,210.
+     - ``summer.area_um2``; ``summer_alone``.
+   * - L2
+     - medium
+     - The gain strings were not common-centroid (Rt at 17.5 and Rt' at 21.4 unit pitches), and
+       Rtrim and Rtc lay 80 um away in another unit.
+     - One array of 101 units: each string spread evenly over the left half and mirrored about the
+       middle unit, a dummy at each end.
+     - The layout script stops with an error unless its pattern is its own mirror image.
+   * - L4
+     - low
+     - The summer's arrays and MIM capacitors sat up to 205 um from a substrate tie, and no device
+       had a guard.
+     - p rings around the gain array and its channels and around the nmos and switch rows, an n
+       ring around the pfet row.
+     - DRC of ``signoff/summer.toml``.
+   * - L5
+     - low
+     - pnp_core left a 98 x 34 um empty rectangle, and only one column of collector rings was
+       strapped in metal.
+     - The pnp array sits beside the divider row, centred on it, and every ring line of the array
+       is strapped in metal1 both ways. The cell is 9,840 um2 against 11,819, and its largest empty
+       rectangle is about 26 x 18 um, under 5% of it.
+     - ``pnp_core.area_um2``; ``pnp_core_vt``.
+   * - L6
+     - medium
+     - The comparator's latch pairs were mirror images, so matched devices carried current in
+       opposite directions, an orientation shift of 0.07 to 0.2 mV at the input.
+     - Each latch device is two half-width fingers of opposite orientation, the row still
+       symmetric about its axis.
+     - LVS of ``signoff/comparator.toml``; ``comparator`` (20 seeds).
+   * - L7
+     - low
+     - The load strings were numbered left to right in both halves, so neg carried 73.1 fF of
+       wiring against pos's 66.7 fF.
+     - XRL1 is numbered from the other end, so the strings are true mirror images: pos 72.3 and
+       neg 71.0 fF in the extraction. The bias row's ptail (3.95 against 7.05 fF) and nbias (1.88
+       against 0.41 fF) still differ between pos and neg.
+     - Extraction of the comparator (``signoff extract signoff/comparator.toml comparator``).
+   * - L8
+     - low
+     - The source amplifier's diode fingers sat at the ends of its mirror row with no dummy.
+     - A shorted dummy at each end of the mirror row; the cell grows from 7,039 to 8,072 um2.
+     - ``cvcc_src_amp_alone``; ``cvcc_loop``.
+   * - L9
+     - low
+     - INP and INN ran 1 um from clke, qb and OUT (2.6 fF each to clke), and clke's edge put about
+       2 mV on the VCM tap.
+     - INP and INN run beside pos and neg behind VSS shield columns: 0.29 fF to clke, and the kick
+       read at OUT is -0.13 to +0.09 mV over 20 seeds.
+     - ``comparator`` prints ``vcm_kick_at_out_mv`` and ``offset_edge_mv``.
+   * - Q2
+     - high
+     - A summer redraw that adds 35 to 55 fF on the summing node takes the tie-mode margin at ff_hot
+       under 55 degrees.
+     - The sum-end units of Rtrim and Rtc and every switch-side end sit at the right end of the
+       array beside the switch row, so the summing node gains 6.8 fF; XCL is 7.0 um, swept from the
+       extraction.
+     - ``summer_alone`` and ``summer_loop`` at ff_hot.
+   * - Q4
+     - medium
+     - The ladder's RC (457 k from VREF to VTC) drawn apart from it fails LVS, and a fixture
+       without Rtc's current moves every tap by 0.18%.
+     - RC is nine of the summer's 50 k units (450 k, 3.4 nA more into VTC, 14 uV on VDREF - VSREF),
+       and the ladder's own bench loads VTC with Rtc's 32 units into 0.75 V.
+     - ``ref_ladder_alone``.
+   * - S5
+     - low
+     - Redrawing the summer after the macro is routed moves its pins and outline, and a redraw that
+       misses 55 degrees wastes the routing.
+     - The summer is redrawn and settled first, kept only at 55 degrees or better at ff_hot; its
+       outline and pins are now fixed for the macro.
+     - ``summer_alone``: 60.8 degrees at ff_hot.
+   * - RL1
+     - medium
+     - The ladder's own ratio row runs without mismatch, so it holds by construction. Over 30 seeds
+       at tt the ratio spreads from 0.41640 to 0.41731 (sigma 0.043%, about 0.21 mV on Vds), past
+       the 0.1% band at its high end.
+     - None on the cell: the ladder's share is inside the Vds budget, which the chain holds on every
+       seed.
+     - ``vds_mismatch`` (20 seeds, 0.495 to 0.505 V).

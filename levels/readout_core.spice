@@ -17,16 +17,9 @@ Xtrim VDD VSS VREF D0 D1 D2 D3 D4 D5 vtrim trim_dac
 Xsum VDD VSS ib_sum vcm REFE vt vtrim vtc TIE VOUT summer
 Xcmp VDD VSS ib_cmp CMP_EN CLK VOUT vcm CMP comparator
 
-* Estimated wiring between blocks, 20 fF a net. The nets that end on a drawn cell (pnp_core or
-* the summer) and one other block (ib_sum, ie_pnp, vt, vtrim, vtc, VOUT) carry only the wiring
-* extracted inside the drawn cell; their route to the other block is neither drawn nor
-* estimated. Nets shared by several schematic blocks keep the estimate.
-Cw_ib_src ib_src VSS 20f
-Cw_ib_gate ib_gate VSS 20f
-Cw_ib_cmp ib_cmp VSS 20f
-Cw_vsref vsref VSS 20f
-Cw_vcm vcm VSS 20f
-Cw_vdref vdref VSS 20f
+* Estimated wiring, 20 fF a net, on the nets that leave the core for the ISFET site, the
+* reference and the logic. Every net between two cells has both ends drawn, so it carries only
+* the wiring extracted inside the cells until the routes between them are drawn.
 Cw_vref VREF VSS 20f
 Cw_d D VSS 20f
 Cw_s S VSS 20f

@@ -10,22 +10,22 @@ class RunTimeError(Exception):
     pass
 
 
-# A run folder holds the command line of each step (run.log.cmd, command.log.cmd, post.log.cmd),
-# written when the step starts. The run ends with the last file written anywhere below it.
+# A run folder holds the command line of its simulation (run.log.cmd for a deck, command.log.cmd
+# for a command bench), written when the simulation starts, and its log, written to its end. Post
+# steps are left out: their command lines are written when they are queued, not when they start.
+MAIN_STEPS = ("run.log", "command.log")
+
+
 def run_seconds(folder):
-    starts = []
-    last = None
-    for root, _, files in os.walk(folder):
-        for name in files:
-            stamp = os.stat(os.path.join(root, name)).st_mtime
-            if root == folder and name.endswith(".log.cmd"):
-                starts.append(stamp)
-            last = stamp if last is None else max(last, stamp)
-    if not starts:
-        raise RunTimeError(f"{folder}: no command line of a run")
-    seconds = last - min(starts)
+    steps = [log for log in MAIN_STEPS if os.path.isfile(os.path.join(folder, log + ".cmd"))]
+    if len(steps) != 1:
+        raise RunTimeError(f"{folder}: not one simulation's command line ({len(steps)})")
+    path = os.path.join(folder, steps[0])
+    if not os.path.isfile(path):
+        raise RunTimeError(f"{folder}: {steps[0]} is missing")
+    seconds = os.stat(path).st_mtime - os.stat(path + ".cmd").st_mtime
     if seconds < 0:
-        raise RunTimeError(f"{folder}: ends before it starts")
+        raise RunTimeError(f"{folder}: {steps[0]} ends before it starts")
     return seconds
 
 

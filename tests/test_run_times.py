@@ -28,21 +28,27 @@ def test_runs_of_a_bench_add_up(tmp_path):
     assert times["sens"] == (pytest.approx(5.0), 1)
 
 
-def test_a_run_ends_with_its_last_file_below_it(tmp_path):
-    folder = make_run(tmp_path, "model", "tt", 1000, 1010, command="command.log.cmd")
-    deep = folder / "decks" / "summer"
-    deep.mkdir(parents=True)
-    (deep / "out.raw").write_text("x")
-    os.utime(deep / "out.raw", (1100, 1100))
-    assert run_times.bench_times(str(tmp_path))["model"][0] == pytest.approx(100.0)
-
-
-def test_the_earliest_command_line_starts_the_run(tmp_path):
+def test_a_post_step_is_left_out(tmp_path):
     folder = make_run(tmp_path, "offset", "tt", 1000, 1050)
     post = folder / "post.log.cmd"
     post.write_text("python3 post\n")
-    os.utime(post, (1040, 1040))
+    os.utime(post, (1050, 1050))
+    (folder / "post.log").write_text("done\n")
+    os.utime(folder / "post.log", (1200, 1200))
     assert run_times.bench_times(str(tmp_path))["offset"][0] == pytest.approx(50.0)
+
+
+def test_a_command_bench_counts_its_command(tmp_path):
+    folder = make_run(tmp_path, "model", "tt", 1000, 1100, command="command.log.cmd")
+    os.rename(folder / "run.log", folder / "command.log")
+    assert run_times.bench_times(str(tmp_path))["model"][0] == pytest.approx(100.0)
+
+
+def test_a_run_without_its_log_fails(tmp_path):
+    folder = make_run(tmp_path, "sens", "tt", 0, 5)
+    os.remove(folder / "run.log")
+    with pytest.raises(run_times.RunTimeError):
+        run_times.bench_times(str(tmp_path))
 
 
 def test_table_puts_the_longest_first_whichever_the_order(tmp_path):

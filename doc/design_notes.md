@@ -334,3 +334,55 @@ strip drawn up to local interconnect now runs under that row across the ring, so
 stubs cross it. In the first compact floorplan the digital row shared the tree's right-hand
 columns, and tracks arriving from both sides met at one height and shorted D0 to D2 and D3, which
 LVS reported. The digital row now has columns of its own, joined to the tree's by metal4 straps.
+
+## Fixed seeds fix the silicon only for an unchanged netlist
+The mismatch draws follow the order of the devices in the simulated netlist. The redrawn
+pnp_core extracts the same 80 devices in another order, which moves the draws of every block
+after it in the deck, the comparator among them. With the comparator deck unchanged, the 20-seed
+sigma read 0.494 mV before that redraw and 0.381 and 0.444 mV in two runs after it. So a per-seed
+comparison is only made on one frozen netlist: the shortened comparator bench was checked against
+the old one by running both decks in ngspice on the same cells netlist, seeds 1 to 20.
+
+## Comparator offset read through the clock's kick
+The 1.3 mV of systematic offset in offset_mv, with offset_edge_mv near zero, came from clke. INP
+and INN ran 1 um from clke, qb and OUT over the cell's height (2.6 fF each to clke), and the edge
+put about 1.9 mV on the VCM tap just when OUT crossed. With INP and INN beside pos and neg behind
+VSS shield columns, their coupling to clke is 0.29 fF, the kick at OUT reads -0.13 to +0.09 mV,
+and offset_mv and offset_edge_mv agree within 0.1 mV at every corner. The move more than doubles
+INN's coupling to pos (7.7 to 16.8 fF), and INP's to neg (11.2 fF) does not equal it, because INN's
+column runs on beside pos up to the input devices.
+
+## Shorter comparator and bias start-up benches
+The comparator bench now ramps the same +-3 mV up in 50 us and down in 50 us, so a decision is
+120 uV apart, and EN falls at 112 us for the idle current, read 8 to 18 us after the edge as
+before, since it is still falling 4 to 8 us after it (4.6 against 2.6 nA). On one frozen netlist
+the two decks give per-seed offsets within 0.124 mV (seed 1, 4 uV over one decision) and
+offset_edge_mv within 0.060 mV on every seed; one seed costs 46.0 CPU-seconds against 90.5.
+bias_start now drops EN at 40 us, raises it at 70 us and collapses the reference at 78 us, and
+ends at 91 us instead of 185 us. Every time figure moves by at most 15.7 ns, inside the 20 ns
+step, and every current agrees to four digits at all three corners. It saves only 17% of its CPU
+time (321 to 265 s over three corners), because the operating point of the two core copies costs
+about 22 CPU-seconds of each run before the transient starts.
+
+## Bias start-up on a ramp and the drawn VP line
+In the first bias_gen layout the chain's ramp start-up at ss_cold went from 8.42 to 10.37 us. VP
+follows VDD up the ramp, so every femtofarad from VP to a still net is charged through the diode
+XMPB and shifts the mirror: 2 nA into VP moves IB_SRC by 0.35%. Most of the 10.37 us was one
+event, BIAS_OK's pin run crossing the NS tracks and kicking that 80 mV node when it asserted. The
+cell now has grounded shields between loop nodes, its columns ordered by how each net moves on the
+ramp, VP between nets that follow VDD with the n-well under its wiring, and BIAS_OK leaving on the
+east side; the chain's deck with the extracted cell then reads 8.95 us at ss_cold.
+
+## Start-up ramp lost en in the co-simulation
+With the repaired comparator, the en-ramp case of the startup bench at ss_cold left the SAR in
+reset to the end of its 50 us run (`signoff sim signoff/lugtec.toml startup --corner ss_cold`),
+although the logic's input events (ngspice's `eprint` of the adc bridge outputs) matched, within a
+nanosecond, those of a run with the former comparator, which started normally. In the ramp case en
+and the clock's high level both follow VDD, and both cross the bridge threshold (0.7 of the corner's
+supply) when VDD does, 7 us into a 10 us ramp at every corner, which is the clock's falling edge.
+The clock therefore produced a rising input at 7.001 us, the logic answered it at once with the
+reset code, and en rose 0.3 ns later in the same time step. d_cosim cuts such a step short at the
+logic's output and drops the inputs queued behind it, and en never changes again, so the logic
+never saw it. The layout change only moved the time steps. The ramp now starts 0.25 us into the run,
+so VDD crosses the threshold while the clock is low, and the first clock edge comes 0.25 us after
+en. The case then reads 33.18 us at ss_cold with every cell drawn.
