@@ -421,3 +421,27 @@ Readout core cells drawn
      - None on the cell: the ladder's share is inside the Vds budget, which the chain holds on every
        seed.
      - ``vds_mismatch`` (20 seeds, 0.495 to 0.505 V).
+   * - RB1
+     - medium
+     - Drawn, bias_gen's start-up on a 10 us supply ramp missed 10 us at ss_cold (10.014 us on the
+       cell alone), because VP follows VDD and its capacitance to still nets is charged through the
+       diode, so the mirror runs high until the ramp stops.
+     - XCRAMP, a 2.5 um MIM from VDD to the cascode node X (14.0 fF at tt), feeds the same current
+       into X and takes it off the cascode's share; it is in the schematic, so LVS and every
+       schematic run see it. A route laid over VP later adds coupling that nothing cancels.
+     - ``bias_gen_alone`` at every corner; ``bias_start`` (locked row).
+   * - RC1
+     - low
+     - Moving INP and INN beside the preamp outputs more than doubles INN's coupling to pos (7.7 to
+       16.8 fF), and INP's to neg (11.2 fF) does not equal it.
+     - None yet: the 20-seed kick read at OUT is -0.13 to +0.09 mV. A second shield between INN
+       and pos would even them if a later bench shows a kick.
+     - ``comparator`` prints ``vcm_kick_at_out_mv``.
+   * - RS1
+     - medium
+     - With every cell extracted the chain's matrices grow by a third and each chain run takes
+       about 1.8 times the CPU, which CI cannot hold.
+     - The chain simulates each cell's extraction with couplings under 0.2 fF moved to ground at
+       both ends, which keeps every net's capacitance; each cell's own configuration keeps every
+       coupling.
+     - ``make extracted``; tests of ``scripts/lump_couplings.py``.

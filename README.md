@@ -36,43 +36,42 @@ reads +52 mV/pH.
 ## Results
 
 The figures below come from the `signoff run` of each configuration that `.ci/run` made in a clean
-clone of commit 95ee42b, over the three corners (tt 1.8 V 27 C; ss_cold ss 1.62 V 0 C, resistors
-and capacitors high; ff_hot ff 1.98 V 65 C, low). Five cells are simulated from their extracted
-layouts (capacitance only) in every bench of the chain: pnp_core, the summer, both CVCC
-amplifiers and the comparator. Bias_gen, the reference ladder and the trim DAC are
-transistor-level schematics with junction areas, and every net between blocks carries 20 fF of
-estimated wiring besides what is extracted inside the drawn cells, since no route between the
-blocks is drawn. Mismatch rows take 20 fixed seeds at tt.
+clone of commit d5676ba, over the three corners (tt 1.8 V 27 C; ss_cold ss 1.62 V 0 C, resistors
+and capacitors high; ff_hot ff 1.98 V 65 C, low). All eight cells of the chain are simulated from
+their extracted layouts (capacitance only, couplings under 0.2 fF moved to ground at both ends) in
+every bench. No route between the cells is drawn yet, so the nets between two cells carry the
+wiring extracted inside them, and the nets that leave the core (VREF, D, S, REFE, CMP and
+BIAS_OK) carry 20 fF of estimated wiring. Mismatch rows take 20 fixed seeds at tt.
 
 | Row | Limit | Worst (where) | Range over corners |
 |---|---|---|---|
-| Sensitivity, pH 4 to 10 at 25 C (sens) | 51.48 to 52.52 mV/pH | 51.943 (ss_cold) | 51.943 to 51.991 |
-| Residual TC at pH 7, 0 to 65 C, typical (tc) | 0.2 mV/C | 0.0165 (tt) | |
-| Residual TC at pH 7, every corner (tc) | 0.35 mV/C | 0.0376 (ff_hot) | 0.0165 to 0.0376 |
-| Residual TC after extraction, stretch (tc) | 0.2 mV/C | 0.0376 (ff_hot) | 0.0165 to 0.0376 |
+| Sensitivity, pH 4 to 10 at 25 C (sens) | 51.48 to 52.52 mV/pH | 51.942 (ss_cold) | 51.942 to 51.991 |
+| Residual TC at pH 7, 0 to 65 C, typical (tc) | 0.2 mV/C | 0.0193 (tt) | |
+| Residual TC at pH 7, every corner (tc) | 0.35 mV/C | 0.0376 (ff_hot) | 0.0193 to 0.0376 |
+| Residual TC after extraction, stretch (tc) | 0.2 mV/C | 0.0376 (ff_hot) | 0.0193 to 0.0376 |
 | Residual TC with the 26 C code held (tc, printed) | | 0.0377 (ff_hot) | 0.0194 to 0.0377 |
-| Offset after calibration, 20 seeds (offset) | +-3 mV | 1.670 (seed 14) | -0.513 to 1.670 |
-| Offset before calibration, 20 seeds (offset, printed) | | 8.91 | -4.28 to 8.91 |
-| CVCC offset, 20 seeds (cvcc_dc, printed) | | -2.92 | -2.92 to 1.45 mV |
-| Comparator offset sigma, 20 seeds (comparator) | 1.0 mV | 0.494 | |
-| Enable to done, VOUT within 1 mV (startup) | 40 us | 32.5 (ss_cold, supply ramp) | 24.2 to 32.5 |
-| CVCC source loop phase margin, pH 4, 7, 10 (cvcc_loop) | 55 deg | 70.2 (ff_hot) | 70.2 to 73.1 |
-| CVCC gate loop phase margin, pH 4, 7, 10 (cvcc_loop) | 55 deg | 66.4 (ff_hot) | 66.4 to 68.8 |
-| ISFET Vds, pH 4 to 10 (cvcc_dc) | 0.495 to 0.505 V | 0.49879 (ff_hot) | 0.49879 to 0.49900 |
-| Summer phase margin, codes 0, 32, 63, run and tie (summer_loop) | 55 deg | 58.4 (ff_hot, tie) | 58.4 to 74.1 |
-| Bias start-up to 1% (bias_start) | 10 us | 8.42 (ss_cold, supply ramp) | 0.75 to 8.42 |
-| Whole chain slope at 25 C, typical (function) | 51.48 to 52.52 mV/pH | 51.987 (tt) | |
-| Whole chain slope at 25 C, every corner (function) | 51.48 to 52.52 mV/pH | 51.930 (ss_cold) | 51.930 to 51.987 |
+| Offset after calibration, 20 seeds (offset) | +-3 mV | 1.510 (seed 17) | -0.350 to 1.510 |
+| Offset before calibration, 20 seeds (offset, printed) | | -4.98 | -4.98 to 4.76 |
+| CVCC offset, 20 seeds (cvcc_dc, printed) | | -3.27 | -3.27 to 0.35 mV |
+| Comparator offset sigma, 20 seeds (comparator) | 1.0 mV | 0.348 | |
+| Enable to done, VOUT within 1 mV (startup) | 40 us | 33.2 (ss_cold, supply ramp) | 24.2 to 33.2 |
+| CVCC source loop phase margin, pH 4, 7, 10 (cvcc_loop) | 55 deg | 70.1 (ff_hot) | 70.1 to 73.1 |
+| CVCC gate loop phase margin, pH 4, 7, 10 (cvcc_loop) | 55 deg | 66.3 (ff_hot) | 66.3 to 68.7 |
+| ISFET Vds, pH 4 to 10 (cvcc_dc) | 0.495 to 0.505 V | 0.49881 (ff_hot) | 0.49881 to 0.49902 |
+| Summer phase margin, codes 0, 32, 63, run and tie (summer_loop) | 55 deg | 58.1 (ff_hot) | 58.1 to 74.9 |
+| Bias start-up to 1% (bias_start) | 10 us | 8.79 (ss_cold) | 1.14 to 8.79 |
+| Whole chain slope at 25 C, typical (function) | 51.48 to 52.52 mV/pH | 51.988 (tt) | |
+| Whole chain slope at 25 C, every corner (function) | 51.48 to 52.52 mV/pH | 51.944 (ss_cold) | 51.944 to 51.992 |
 | Supply current after calibration, tt (idd) | 250 uA (stretch 125) | 73.5 | |
-| ISFET Vds on 20 seeds (cvcc_dc, own row) | 0.495 to 0.505 V | 0.49707 (seed 10) | 0.49707 to 0.50146 |
-| BIAS_OK supply threshold, slow ramp (bias_monitor, own row) | 1.50 to 1.58 V | 1.549 (ss_cold) | 1.548 to 1.549 |
-| BIAS_OK in a forced collapse of the bias (bias_start, own row) | 0.1 V | 0.0031 (ss_cold) | 0.0012 to 0.0031 |
-| pnp emitter current over divider and load current (pnp_dc, own row) | at least 5 | 7.59 (ss_cold) | 7.59 to 9.27 |
-| VOUT at pH 7 after each seed's calibration, less VOUT with no mismatch, 20 seeds (vout_spread, own row, printed) | | -4.30 | -4.30 to +3.34 mV |
-| The summer's own run-mode share of it (vout_spread, own row, printed) | | -6.58 | -6.58 to +6.41 mV |
-| Chain model against transistors, 9 points (model) | 2 mV | 0.0902 (ss_cold, pH 10, 65 C) | 0.0608 to 0.0902 |
-| Uncorrected TC at pH 4, chain model (model, printed) | | 0.53432 (ss_cold) | 0.48906 to 0.53432 mV/C |
-| Uncorrected TC at pH 10, chain model (model, printed) | | 0.55718 (ff_hot) | 0.51059 to 0.55718 mV/C |
+| ISFET Vds on 20 seeds (cvcc_dc, own row) | 0.495 to 0.505 V | 0.49672 (seed 5) | 0.49672 to 0.50036 |
+| BIAS_OK supply threshold, slow ramp (bias_monitor, own row) | 1.50 to 1.58 V | 1.563 (ss_cold) | 1.560 to 1.563 |
+| BIAS_OK in a forced collapse of the bias (bias_start, own row) | 0.1 V | 0.0048 (ss_cold) | 0.0046 to 0.0048 |
+| pnp emitter current over divider and load current (pnp_dc, own row) | at least 5 | 7.59 (ss_cold) | 7.59 to 9.26 |
+| VOUT at pH 7 after each seed's calibration, less VOUT with no mismatch, 20 seeds (vout_spread, own row, printed) | | +3.76 | -1.35 to +3.76 mV |
+| The summer's own run-mode share of it (vout_spread, own row, printed) | | -7.60 | -7.60 to +7.47 mV |
+| Chain model against transistors, 9 points (model) | 2 mV | 0.1068 (ss_cold, pH 10, 65 C) | 0.0715 to 0.1068 |
+| Uncorrected TC at pH 4, chain model (model, printed) | | 0.53433 (ss_cold) | 0.48902 to 0.53433 mV/C |
+| Uncorrected TC at pH 10, chain model (model, printed) | | 0.55723 (ff_hot) | 0.51059 to 0.55723 mV/C |
 | SAR logic against the chain model, 142 cases (sar_bench) | 0 failures | 0 | |
 | SAR outputs unknown after reset, Icarus (sar_reset) | 0 | 0 | |
 | SAR logic on the stock sky130hd flow, routing and DRC (flow) | 0 violations | 0 | |
@@ -81,11 +80,11 @@ blocks is drawn. Mismatch rows take 20 fixed seeds at tt.
 
 The five SAR rows are logic rows, measured once. The same run caught the four planted faults: a
 tenth of the gate amplifier's Miller capacitor in its schematic and its layout alike (pm_gate,
--38.0 deg at ff_hot), the summer's VTC pin on the VDREF tap (model_err, 48.8 to 49.7 mV), one
+-38.2 deg at ff_hot), the summer's VTC pin on the VDREF tap (model_err, 48.8 to 49.6 mV), one
 divider unit of the drawn pnp_core wired into R1 (LVS), and each trial's bit kept on the inverted
 comparator answer (sar_bench, 141 failures).
 
-The CVCC offset spread is -2.92 to +1.45 mV over the 20 seeds (sigma 1.10 mV, mean -0.93 mV);
+The CVCC offset spread is -3.27 to +0.35 mV over the 20 seeds (sigma 1.18 mV, mean -1.05 mV);
 about 0.95 mV of the mean is the drop of VREF's 22.7 uA in the bench's 100 ohm source. A spread
 inside +-2.5 mV was the aim and is not met; it stays in `signoff/pending` with the sizings tried
 (Design notes, "CVCC offset spread with the real neighbours"). The output spread at pH 7 (the
@@ -93,56 +92,87 @@ vout_spread rows) is the chain's whole run-mode error after calibration: the sum
 mismatch and the CVCC offset, which the offset rows, holding the summer's inputs at VCM, do not
 see. The summer's own share runs wider than the whole because it holds the summer's input offset,
 which each seed's calibration cancels through VTRIM, and VTRIM, measured at the seed, sits on the
-ideal side: over the 20 seeds the share follows the VTRIM shift (-16.4 to +26.6 mV), and the
-seeds with the widest shares (5, 8 and 20) have the largest shifts. The block benches take
-their bias from bias_gen and are loaded by their real neighbours, so these figures include the
-chain's own loading of the reference ladder.
+ideal side: over the 20 seeds the share follows the VTRIM shift (-30.3 to +24.3 mV), and the
+seeds with the widest shares (5, 14, 17 and 6) have the largest shifts. The per-seed figures
+differ from the last stage's because the mismatch draws follow the order of the devices in the
+extracted netlists (Design notes, "Fixed seeds fix the silicon only for an unchanged netlist").
+The block benches take their bias from bias_gen and are loaded by their real neighbours, so these
+figures include the chain's own loading of the reference ladder. With bias_gen drawn, BIAS_OK's
+supply threshold rises by 12 to 14 mV to 1.560 to 1.563 V, inside its 1.50 to 1.58 V window.
 
 ### Drawn cells
 
-Five cells are laid out by short Magic scripts on one layout library (layout/lib.tcl: paint and
-via helpers, the kit's device generators, via stacks and guard rings through the kit's own
-procedures, rows of single-finger devices with channel routing, resistor arrays, boundary pins
-and supply straps), run by `make layout`. Every port is a metal3 pin whose outer side lies on the
-cell's boundary. Each cell passes the kit's KLayout deck and Magic's rules with no error, matches
-its schematic in netgen, and is simulated from its extraction (capacitance only) in every bench
-of the chain and in its own configuration, with one row on the cell alone fed by kit-device
+All eight cells of readout_core are laid out by short Magic scripts on one layout library
+(layout/lib.tcl: paint and via helpers, the kit's device generators, via stacks and guard rings
+through the kit's own procedures, rows of single-finger devices with channel routing, resistor
+arrays, boundary pins and supply straps), run by `make layout`. Every port is a metal3 pin whose
+outer side lies on the cell's boundary. Each cell passes the kit's KLayout deck and Magic's rules
+with no error, matches its schematic in netgen, and is simulated from its extraction
+(capacitance only) in its own configuration, with one row on the cell alone fed by kit-device
 fixtures at the values that bias_gen and the cell's neighbours give at each corner.
 
 | Cell | Area | Row on the extracted cell alone (bench) | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| pnp_core | 11,819 um2 | V_T slope, -1.418 +- 0.10 mV/C (pnp_core_vt) | -1.4126 | -1.4124 | -1.4120 |
-| summer | 24,210 um2 | loop phase margin, codes 0, 32, 63, run and tie, 55 deg (summer_alone) | 65.0 to 68.2 | 69.2 to 72.0 | 60.2 to 63.7 |
-| cvcc_src_amp | 7,039 um2 | follower phase margin into an ISFET-like fixture at 10 uA -12%, nominal and +17%, 55 deg (cvcc_src_amp_alone) | 74.5 to 75.9 | 78.3 to 79.4 | 68.9 to 70.6 |
+| pnp_core | 9,840 um2 | V_T slope, -1.418 +- 0.10 mV/C (pnp_core_vt) | -1.4126 | -1.4124 | -1.4120 |
+| summer | 21,340 um2 | loop phase margin, codes 0, 32, 63, run and tie, 55 deg (summer_alone) | 65.6 to 69.2 | 69.8 to 73.0 | 60.8 to 64.7 |
+| cvcc_src_amp | 8,072 um2 | follower phase margin into an ISFET-like fixture at 10 uA -12%, nominal and +17%, 55 deg (cvcc_src_amp_alone) | 74.4 to 75.8 | 78.2 to 79.3 | 68.8 to 70.5 |
 | cvcc_gate_amp | 15,151 um2 | gate loop phase margin in its fixture at pH 4, 7 and 10, 55 deg (cvcc_gate_amp_alone) | 69.4 to 70.4 | 68.9 to 70.1 | 69.8 to 70.6 |
-| comparator | 14,463 um2 | wrong decisions, 16 at +-1 mV about 0.750 V, 0 (comparator_alone) | 0 | 0 | 0 |
+| comparator | 14,191 um2 | wrong decisions, 16 at +-1 mV about 0.750 V, 0 (comparator_alone) | 0 | 0 | 0 |
+| bias_gen | 37,711 um2 | IB_SRC within 1% after a 10 us supply ramp with EN on the supply, 10 us (bias_gen_alone) | 7.88 | 8.86 | 6.76 |
+| ref_ladder | 8,315 um2 | (VDREF - VSREF)/VREF with Rtc on VTC and 10 uA from D, 5/12 +- 0.1% (ref_ladder_alone) | 0.416681 | 0.416682 | 0.416681 |
+| trim_dac | 14,292 um2 | loaded VTRIM steps over the mean, 0.5 to 1.5, monotonic, into Rtrim (trim_dac_alone) | 0.968 to 1.040 | 0.969 to 1.040 | 0.969 to 1.039 |
 
-The areas are bounding boxes and the rows are simulated from each cell's extraction, in the same
-CI run of 95ee42b.
+The areas are bounding boxes and the rows come from each cell's configuration in the clean-clone
+CI run of commit d5676ba. The trim DAC's mean step referred to VOUT is 0.745, 0.747 and 0.745 mV
+at tt, ss_cold and ff_hot.
 
 pnp_core holds the four pnp in the middle of a 4 x 4 array whose outer ring is shorted dummies,
-and the 62 divider units in one row with R1's 12 units spread through R2's 50 and a dummy at each
-end (doc/pnp_core_layout.png). The summer has its input pair and loads in ABBA rows with dummies,
-the five changeover and Rf switches side by side, Rf, Ri, Rt, Ri' and Rt' interdigitated in one
-array of 40 units and Rtrim and Rtc in a second of 18 (doc/summer_layout.png). Each string keeps
-the schematic's unit lengths.
+beside the row of 62 divider units with R1's 12 units spread through R2's 50 and a dummy at each
+end. Every ring line of the pnp array is strapped in metal1 both ways, and the array is centred on
+the row, so no empty rectangle is larger than about 5% of the cell (doc/pnp_core_layout.png).
+
+The summer has its input pair and loads in ABBA rows with dummies and the five changeover and Rf
+switches side by side, each group in its own guard ring. Every gain, tie, trim and TC string is
+made of one 50 k unit (Rt of its 48.4 k unit) in a single array of 101 units: each string is
+spread evenly over the left half and the right half mirrors it about the middle unit, so every
+string's centroid is the array's centre. The units are counted from the right, which puts the
+switch-side ends and both ends at the summing node beside the switch row, so the summing node
+carries 34.4 fF of extracted wiring against 27.6 fF before (doc/summer_layout.png). The lead
+capacitor is now 7.0 um (design notes, "Summer margin after the one-array redraw"). The summer's
+outline and pins are fixed for the readout core macro.
 
 The source amplifier's input pair is 16 fingers of 12/1 a side, drawn as a cross-coupled quad
 (ABBA over BAAB, with a tap column in the middle of each row) with dummies, in its own n-well
-tied to the tail; its mirror is interdigitated and Cc is four 17 um MIM units
-(doc/cvcc_src_amp_layout.png). The gate amplifier's pair is four 4/8 fingers a side in a quad
-with dummies, its mirror interleaved between dummies, and Cc twenty 17.22 um MIM units
+tied to the tail; its mirror is interdigitated between a dummy at each end, and Cc is four 17 um
+MIM units (doc/cvcc_src_amp_layout.png). The gate amplifier's pair is four 4/8 fingers a side in
+a quad with dummies, its mirror interleaved between dummies, and Cc twenty 17.22 um MIM units
 (doc/cvcc_gate_amp_layout.png). The comparator's preamp pair is four 20/2.5 fingers a side in a
-quad, its load strings ten 36 um units each, interdigitated, and the latch, its inverters and
-their wiring mirror-symmetric about one axis, so that kickback reaches both preamp outputs alike
-(the extracted oa and ob differ by 0.03 fF; doc/comparator_layout.png). Each schematic follows
-its drawn split with the same totals.
+quad, its load strings ten 36 um units each, interdigitated and numbered as mirror images, and
+the latch, its inverters and their wiring mirror-symmetric about one axis; each latch device is
+two half-width fingers of opposite orientation. INP and INN run beside the preamp outputs behind
+VSS shield columns, 0.29 fF from the clock against 2.6 fF before (doc/comparator_layout.png).
 
-The nets between a drawn cell and a schematic block keep their estimated 20 fF where the chain
-had it, since no net of the chain yet has every end drawn: bias_gen, the ladder, the trim DAC and
-the ISFET site stay schematic. The layout fault (one divider unit wired into R1 instead of R2)
-is caught by LVS, and the gate amplifier's fault keeps 2 of its 20 Miller units in the schematic
-and the layout script alike, so that LVS matches and pm_gate fails.
+bias_gen has the 1:8 pair as a common-centroid 3 x 3 with the unit in the middle and dummies
+around it, the 24 VP-gated pmos units interdigitated over three rows, the 1.41 um RS, RC and RX
+units in one array with end dummies, and the 0.35 um strings of the start-up, detector and
+supply monitor in arrays of their own. Grounded shields run between the loop nodes, VP runs between
+nets that follow VDD over the n-well, and a 2.5 um MIM (XCRAMP) from VDD to the cascode node X
+cancels the current that VP's capacitance to still nets draws on a supply ramp (design notes, "Bias start-up on
+a ramp and the drawn VP line"). BIAS_OK leaves on the east side, every other port on the south
+(doc/bias_gen_layout.png). The ladder has its 24 units and RD's six interleaved in one row of the
+2.85 um unit with a dummy at each end, and RC as nine of the summer's 50 k units beside them
+(doc/ref_ladder_layout.png). The trim DAC has its 63 step units in one row with dummies, the
+legs as long units across the top, the nmos tree in two rows under the string and the bit
+inverters in a digital row with columns of their own (doc/trim_dac_layout.png).
+
+In the chain each cell is simulated from its extraction with the couplings under 0.2 fF moved to
+ground at both ends (`make extracted`), which keeps every net's capacitance and holds the chain's
+CPU time near that of the last stage (design notes, "Chain CPU with every cell extracted"). No
+route between the cells is drawn yet, so a net between two cells carries only the wiring extracted
+inside them, and the nets that leave the core for the ISFET site, the reference and the logic keep
+their estimated 20 fF. The layout fault (one divider unit wired into R1 instead of R2) is caught
+by LVS, and the gate amplifier's fault keeps 2 of its 20 Miller units in the schematic and the
+layout script alike, so that LVS matches and pm_gate fails.
 
 ### Chain model
 
@@ -211,8 +241,9 @@ the repair margin.
 ### Records outside CI
 
 These runs take minutes of CPU each, so they are make targets whose results are recorded here.
-Each names its commit, and every one of those commits predates the drawn CVCC amplifiers and
-comparator, which were schematics in these records; they have not been run again since.
+Each names its commit, and every one of those commits predates the drawn CVCC amplifiers,
+comparator, bias_gen, ladder and trim DAC, which were schematics in these records; they have not
+been run again since.
 
 - `make tc-mismatch` (5 fixed seeds at tt, commit 80bcd86): residual TC 0.0116 to 0.0243 mV/C
   calibrated at each temperature, and 0.0182 to 0.0222 mV/C with the 26 C code held.
@@ -258,34 +289,48 @@ signoff/lugtec.toml cvcc_dc --corner tt`), and the term was not set again.
 
 ### CPU time
 
-Each bench once at tt with no mismatch, one after another (`make cpu-times` on commit 80bcd86, user
-plus system time of the sign-off command and its ngspice runs, each ngspice on one thread). The
-block benches now carry their real neighbours, so they cost several times what they did with
-stand-ins, and the table predates the drawn cells and the model, logic, flow and vout_spread
-benches. In a clean clone of 95ee42b on 8 cores, `.ci/run` took 25.4 min of wall time (1522 s),
-of which the chain's specification check took 950 s, its three faults 481 s, and the rest (installing, building, the
-tests and the five drawn cells' configurations) 91 s. The same CI on f6f0a93, whose
-layout scripts draw the same geometry, took 27.0 min (1620 s: the specification check 1051 s, the
-faults 472 s) and printed every figure the same. The model bench takes 2.8 to 3.9 min of wall time
-at each corner with two runs at a time (`signoff sim signoff/lugtec.toml model --corner CORNER`),
-sar_bench about 25 s and the flow about 85 s (`signoff sim` on one bench at tt).
+In a clean clone of d5676ba on 8 cores, `.ci/run` took 37.7 min of wall time (2,259 s) and
+11,945 CPU-seconds (user plus system time of every process it ran, which it prints last). The
+chain's specification check took 1,418 s of wall time, its three faults 780 s, and the eight cell
+configurations ran beside it. With every cell of the chain drawn and extracted, one chain run
+costs about 1.3 times what it did with schematic neighbours even after the small couplings are
+moved to ground (design notes, "Chain CPU with every cell extracted"), so CI is over the 30 min
+and 7,500 CPU-second aim of this stage; `signoff/pending` holds that aim with the benches that
+set it. On a 2-core machine the same 11,945 CPU-seconds would take about 100 min of the 120 that
+CI allows (an estimate from the CPU time, not a run).
 
-| Bench | CPU (s) | Simulations |
+The summed run time of each bench below is the wall time of each of its simulations, from its
+command line to the end of its log, added over corners and seeds (`scripts/run_times.py`, which
+CI prints after the sign-off). The chain's runs shared the 8 cores with the cell configurations
+and with the model, tc, startup and vout_spread benches' own two runs at a time, so a run's wall
+time is somewhat above its CPU time.
+
+| Bench | Runs | Summed run time (s) |
 |---|---|---|
-| cvcc_dc | 43.2 | 1 |
-| cvcc_loop | 35.2 | 1 |
-| summer_loop | 110.9 | 1 |
-| comparator | 112.8 | 1 |
-| bias_start | 209.5 | 1 |
-| bias_monitor | 8.7 | 1 |
-| pnp_dc | 40.4 | 1 |
-| sens | 21.6 | 1 |
-| offset | 51.1 | 1 |
-| function | 82.6 | 1 |
-| startup | 112.6 | 2 transients |
-| idd | 61.2 | 1 |
-| tc | 550.8 | 6 transients, 1 DC sweep |
+| vout_spread | 20 | 1,942 |
+| model | 3 | 1,889 |
+| offset | 20 | 1,421 |
+| comparator | 20 | 1,407 |
+| tc | 3 | 1,035 |
+| cvcc_dc | 23 | 661 |
+| bias_start | 3 | 427 |
+| startup | 3 | 291 |
+| function | 3 | 242 |
+| summer_loop | 3 | 227 |
+| flow | 1 | 126 |
+| pnp_dc | 3 | 114 |
+| cvcc_loop | 3 | 100 |
+| sens | 3 | 99 |
+| idd | 1 | 74 |
+| sar_bench | 1 | 41 |
+| bias_monitor | 3 | 22 |
+| sar_reset | 1 | 0 |
+| all | 117 | 10,119 |
 
+The comparator bench now ramps its +-3 mV in half the time and bias_start ends at 91 us instead
+of 185 us, each with the same figures within its resolution (design notes, "Shorter comparator
+and bias start-up benches"). The model bench's summer deck takes most of that bench, 526 s of the
+727 s at tt, because most of its 30 sweep points settle through a 300 us transient operating point.
 
 ## Running it
 
@@ -306,9 +351,10 @@ report reading, the datasheet plots, and the SAR logic in ngspice against a comp
     make test
 
 `make signoff` runs the whole sign-off, every configuration in signoff/: the chain
-(signoff/lugtec.toml) and the five drawn cells (pnp_core, summer, cvcc_src_amp, cvcc_gate_amp and
-comparator, each in its own configuration). Rows not met and parts not built yet are listed in
-`signoff/pending`, with their reasons. `make layout` draws the five cells into build/layout, and
+(signoff/lugtec.toml) and the eight drawn cells (pnp_core, summer, cvcc_src_amp, cvcc_gate_amp,
+comparator, bias_gen, ref_ladder and trim_dac, each in its own configuration). Rows not met and parts not built yet are listed in
+`signoff/pending`, with their reasons. `make layout` draws the eight cells into build/layout, `make extracted` writes the chain's
+extractions of them into build/extracted, and
 `make layout-pictures` renders the pictures in doc/. The records that are too long for CI are make
 targets (Records outside CI): `model-records`, `calibration-record`, `datasheet` (with
 `MODEL_DRIFT=build/records/model_drift.csv` for the model's drift curves), `tc-mismatch`,
@@ -320,12 +366,12 @@ targets (Records outside CI): `model-records`, `calibration-record`, `datasheet`
 |---|---|
 | cells | one SPICE subcircuit a block |
 | levels | readout_core and lugtec_top, the ISFET site and the SAR link, included by the benches |
-| layout | the layout library (lib.tcl) and the Magic scripts of the five drawn cells |
+| layout | the layout library (lib.tcl) and the Magic scripts of the eight drawn cells |
 | models | the ISFET bench model and the chain model (Verilog-A) |
 | rtl | sar_cal and its d_cosim wrapper |
 | flow | the stock flow's settings for sar_cal: config.mk, the SDC, its hooks and the OpenSTA script |
 | benches | ngspice decks, the command benches and the measurement code |
-| scripts | the gm/ID sweep (`make gmid` writes build/gmid), bench CPU times (bench_times.py), the layout pictures (layout_png.py) and the datasheet plots (datasheet_plots.py) |
+| scripts | the gm/ID sweep (`make gmid` writes build/gmid), bench CPU times (bench_times.py), the run time of each bench in a sign-off run (run_times.py), the chain's extractions with small couplings moved to ground (lump_couplings.py), the layout pictures (layout_png.py) and the datasheet plots (datasheet_plots.py) |
 | signoff | the configurations, the locked limits and the pending list |
 | doc | the datasheet and its plots, the design review table, the design notes, the crossings record and the layout pictures |
 | tests | tests, their cases and the planted faults |

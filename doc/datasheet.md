@@ -199,19 +199,24 @@ solver, because KLU breaks `.noise`.
 
 ## Drawn cells
 
-Five cells are drawn and simulated from their extraction in every chain bench. Bias_gen, the
-reference ladder and the trim DAC are schematics.
+Every cell of the readout core is drawn and simulated from its extraction in every chain bench,
+with the couplings under 0.2 fF moved to ground at both ends. No route between the cells is drawn
+yet.
 
 | Cell | Area | Row on the cell alone | Run |
 |---|---|---|---|
-| pnp_core | 11,819 um2 | V_T slope, 0 to 65 C | `signoff run signoff/pnp_core.toml` |
-| summer | 24,210 um2 | loop phase margin, codes 0, 32, 63, run and tie | `signoff run signoff/summer.toml` |
-| cvcc_src_amp | 7,039 um2 | follower phase margin into an ISFET-like fixture | `signoff run signoff/cvcc_src_amp.toml` |
+| pnp_core | 9,840 um2 | V_T slope, 0 to 65 C | `signoff run signoff/pnp_core.toml` |
+| summer | 21,340 um2 | loop phase margin, codes 0, 32, 63, run and tie | `signoff run signoff/summer.toml` |
+| cvcc_src_amp | 8,072 um2 | follower phase margin into an ISFET-like fixture | `signoff run signoff/cvcc_src_amp.toml` |
 | cvcc_gate_amp | 15,151 um2 | gate loop phase margin at pH 4, 7 and 10 | `signoff run signoff/cvcc_gate_amp.toml` |
-| comparator | 14,463 um2 | decisions on +-1 mV at 0.750 V | `signoff run signoff/comparator.toml` |
+| comparator | 14,191 um2 | decisions on +-1 mV at 0.750 V | `signoff run signoff/comparator.toml` |
+| bias_gen | 37,711 um2 | start-up on a 10 us supply ramp | `signoff run signoff/bias_gen.toml` |
+| ref_ladder | 8,315 um2 | (VDREF - VSREF)/VREF with its loads | `signoff run signoff/ref_ladder.toml` |
+| trim_dac | 14,292 um2 | loaded steps over 64 codes | `signoff run signoff/trim_dac.toml` |
 
-The areas and rows come from the clean-clone CI run of commit 95ee42b (Lugtec overview, "Drawn
-cells"). Every port is a metal3 pin on the cell's boundary.
+The areas and rows come from the clean-clone CI run of commit d5676ba (Lugtec overview, "Drawn
+cells"). Every port is a metal3 pin on the cell's boundary. The eight cells add up to 128,912 um2
+before any routing between them.
 
 ![pnp_core layout](pnp_core_layout.png)
 
@@ -222,6 +227,12 @@ cells"). Every port is a metal3 pin on the cell's boundary.
 ![cvcc_gate_amp layout](cvcc_gate_amp_layout.png)
 
 ![comparator layout](comparator_layout.png)
+
+![bias_gen layout](bias_gen_layout.png)
+
+![ref_ladder layout](ref_ladder_layout.png)
+
+![trim_dac layout](trim_dac_layout.png)
 
 The layout pictures are made by `make layout-pictures`.
 

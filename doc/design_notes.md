@@ -373,6 +373,18 @@ cell now has grounded shields between loop nodes, its columns ordered by how eac
 ramp, VP between nets that follow VDD with the n-well under its wiring, and BIAS_OK leaving on the
 east side; the chain's deck with the extracted cell then reads 8.95 us at ss_cold.
 
+The cell's own row, IB_SRC within 1% after the same ramp with kit-device loads, still read 10.014
+us at ss_cold, 14 ns past the ramp's end: the schematic alone sits at 0.44% of the band when the
+ramp stops and the drawn VP line, about 11 fF to still nets, added about 0.6%. Layout changes
+alone (unused gate contacts dropped, VP's drain facing a net that follows VDD, shorter stubs) held
+it at 10.006 us; removing all of VP's coupling to still nets in a copy of the deck brought the
+peak only to about 0.8%. The fix feeds the same current into X, the cascode's source: a current
+C dVDD/dt into X is taken off the cascode's share of MN2's current and cancels the extra current
+through XMPB. It is XCRAMP, a 2.5 um MIM from VDD to X in the schematic and the layout (14.0 fF at
+tt, 11.6 to 16.8 fF over the cap corners), and the row now reads 7.88, 8.86 and 6.76 us at tt,
+ss_cold and ff_hot. A route of the readout core laid over VP's tracks would add coupling that
+nothing cancels, so the macro must keep its straps off them.
+
 ## Start-up ramp lost en in the co-simulation
 With the repaired comparator, the en-ramp case of the startup bench at ss_cold left the SAR in
 reset to the end of its 50 us run (`signoff sim signoff/lugtec.toml startup --corner ss_cold`),
@@ -386,3 +398,15 @@ logic's output and drops the inputs queued behind it, and en never changes again
 never saw it. The layout change only moved the time steps. The ramp now starts 0.25 us into the run,
 so VDD crosses the threshold while the clock is low, and the first clock edge comes 0.25 us after
 en. The case then reads 33.18 us at ss_cold with every cell drawn.
+
+## Chain CPU with every cell extracted
+With all eight cells extracted, one function run at tt took 76 CPU-seconds against 41 on the
+chain of the last stage, and one cvcc_dc run 34 against 20 (ngspice alone on each run's deck,
+four at a time on an idle machine). Time points and Newton iterations stayed within 3%; the
+matrix grew from 16,427 to 21,697 non-zeroes with 2,400 more capacitors, mostly couplings under a
+femtofarad in the trim DAC (1,268 capacitors), bias_gen (736) and the summer's one array (666),
+and load and factor time grew by 36% and 82%. Moving couplings under 0.2 fF to ground at both ends
+takes out 1,270 of 3,380 capacitors and brings the function run back to 51 s of analysis time
+(49.8 s on the last stage's chain). Each net keeps its total capacitance, only the coupling
+under 0.2 fF between two nets is lost, and each cell's own configuration still simulates every
+coupling. At 0.1 fF the same run took 62 s.
