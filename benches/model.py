@@ -66,9 +66,9 @@ Vph ph 0 7
 option gminsteps=0
 * From a sweep's previous point Newton often fails here, and where source stepping fails too,
 * ngspice's default 10 us transient operating point left the CVCC off its Vds at some points.
-* A 300 us transient at 1 us steps settles them, with gear integration, since trapezoidal steps
+* A 100 us transient at 1 us steps settles them, with gear integration, since trapezoidal steps
 * that long ring on BIAS_OK and left it up to 33 mV above the supply.
-optran 1 0 1 1u 300u 0
+optran 1 0 1 1u 100u 0
 option method=gear
 %(save)s
 * Run mode only: in tie, with the comparator enabled, a code sweep at ss_cold left the CVCC

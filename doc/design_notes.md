@@ -244,6 +244,13 @@ place, so source stepping stays and is tried first. The whole model bench now ta
 min a corner with two runs at a time, and model_err reads 0.0748, 0.0902 and 0.0608 mV at tt,
 ss_cold and ff_hot (`signoff sim signoff/lugtec.toml model --corner CORNER` on 95ee42b's tree).
 
+With every cell drawn, the summer deck took 526 to 572 s a corner in CI, most of the model bench
+and of its fault's rerun. A 100 us transient operating point settles every point as well: every
+guard holds at all three corners, and model_err reads 0.0845, 0.0989 and 0.0716 mV at tt,
+ss_cold and ff_hot against 0.0848, 0.1068 and 0.0715 mV with 300 us, with the model's TC at pH 4
+and 10 within 0.12 uV/C (`signoff sim signoff/lugtec.toml model --corner tt,ss_cold,ff_hot` on
+d5676ba's tree with the shorter transient). The summer deck then takes 175 to 291 s a corner.
+
 ## Latch-up taps in the drawn CVCC amplifiers
 Both amplifiers first failed Magic's latch-up rules. In the source amplifier the middle fingers
 of the input pair sat more than 15 um from an n tap (LU.3), since each pair row had taps only at
