@@ -36,7 +36,7 @@ reads +52 mV/pH.
 ## Results
 
 The figures below come from the `signoff run` of each configuration that `.ci/run` made in a clean
-clone of commit d5676ba, over the three corners (tt 1.8 V 27 C; ss_cold ss 1.62 V 0 C, resistors
+clone of commit 08a9951, over the three corners (tt 1.8 V 27 C; ss_cold ss 1.62 V 0 C, resistors
 and capacitors high; ff_hot ff 1.98 V 65 C, low). All eight cells of the chain are simulated from
 their extracted layouts (capacitance only, couplings under 0.2 fF moved to ground at both ends) in
 every bench. No route between the cells is drawn yet, so the nets between two cells carry the
@@ -69,9 +69,9 @@ BIAS_OK) carry 20 fF of estimated wiring. Mismatch rows take 20 fixed seeds at t
 | pnp emitter current over divider and load current (pnp_dc, own row) | at least 5 | 7.59 (ss_cold) | 7.59 to 9.26 |
 | VOUT at pH 7 after each seed's calibration, less VOUT with no mismatch, 20 seeds (vout_spread, own row, printed) | | +3.76 | -1.35 to +3.76 mV |
 | The summer's own run-mode share of it (vout_spread, own row, printed) | | -7.60 | -7.60 to +7.47 mV |
-| Chain model against transistors, 9 points (model) | 2 mV | 0.1068 (ss_cold, pH 10, 65 C) | 0.0715 to 0.1068 |
-| Uncorrected TC at pH 4, chain model (model, printed) | | 0.53433 (ss_cold) | 0.48902 to 0.53433 mV/C |
-| Uncorrected TC at pH 10, chain model (model, printed) | | 0.55723 (ff_hot) | 0.51059 to 0.55723 mV/C |
+| Chain model against transistors, 9 points (model) | 2 mV | 0.0989 (ss_cold, pH 10, 65 C) | 0.0716 to 0.0989 |
+| Uncorrected TC at pH 4, chain model (model, printed) | | 0.53421 (ss_cold) | 0.48901 to 0.53421 mV/C |
+| Uncorrected TC at pH 10, chain model (model, printed) | | 0.55724 (ff_hot) | 0.51071 to 0.55724 mV/C |
 | SAR logic against the chain model, 142 cases (sar_bench) | 0 failures | 0 | |
 | SAR outputs unknown after reset, Icarus (sar_reset) | 0 | 0 | |
 | SAR logic on the stock sky130hd flow, routing and DRC (flow) | 0 violations | 0 | |
@@ -123,7 +123,7 @@ fixtures at the values that bias_gen and the cell's neighbours give at each corn
 | trim_dac | 14,292 um2 | loaded VTRIM steps over the mean, 0.5 to 1.5, monotonic, into Rtrim (trim_dac_alone) | 0.968 to 1.040 | 0.969 to 1.040 | 0.969 to 1.039 |
 
 The areas are bounding boxes and the rows come from each cell's configuration in the clean-clone
-CI run of commit d5676ba. The trim DAC's mean step referred to VOUT is 0.745, 0.747 and 0.745 mV
+CI run of commit 08a9951. The trim DAC's mean step referred to VOUT is 0.745, 0.747 and 0.745 mV
 at tt, ss_cold and ff_hot.
 
 pnp_core holds the four pnp in the middle of a 4 x 4 array whose outer ring is shorted dummies,
@@ -289,15 +289,17 @@ signoff/lugtec.toml cvcc_dc --corner tt`), and the term was not set again.
 
 ### CPU time
 
-In a clean clone of d5676ba on 8 cores, `.ci/run` took 37.7 min of wall time (2,259 s) and
-11,945 CPU-seconds (user plus system time of every process it ran, which it prints last). The
-chain's specification check took 1,418 s of wall time, its three faults 780 s, and the eight cell
+In a clean clone of 08a9951 on 8 cores, `.ci/run` took 29.3 min of wall time (1,759 s) and
+9,964 CPU-seconds (user plus system time of every process it ran, which it prints last). The
+chain's specification check took 1,189 s of wall time, its three faults 504 s, and the eight cell
 configurations ran beside it. With every cell of the chain drawn and extracted, one chain run
 costs about 1.3 times what it did with schematic neighbours even after the small couplings are
-moved to ground (design notes, "Chain CPU with every cell extracted"), so CI is over the 30 min
-and 7,500 CPU-second aim of this stage; `signoff/pending` holds that aim with the benches that
-set it. On a 2-core machine the same 11,945 CPU-seconds would take about 100 min of the 120 that
-CI allows (an estimate from the CPU time, not a run).
+moved to ground (design notes, "Chain CPU with every cell extracted"), so CI is over the 7,500
+CPU-second aim of this stage; `signoff/pending` holds that aim with the benches that set it. On a
+2-core machine the same 9,964 CPU-seconds would take about 83 min of the 120 that CI allows (an
+estimate from the CPU time, not a run). The run before it, on d5676ba with the model bench's
+longer operating points, took 37.7 min and 11,945 CPU-seconds, and printed every other figure the
+same.
 
 The summed run time of each bench below is the wall time of each of its simulations, from its
 command line to the end of its log, added over corners and seeds (`scripts/run_times.py`, which
@@ -307,30 +309,31 @@ time is somewhat above its CPU time.
 
 | Bench | Runs | Summed run time (s) |
 |---|---|---|
-| vout_spread | 20 | 1,942 |
-| model | 3 | 1,889 |
-| offset | 20 | 1,421 |
-| comparator | 20 | 1,407 |
-| tc | 3 | 1,035 |
-| cvcc_dc | 23 | 661 |
-| bias_start | 3 | 427 |
-| startup | 3 | 291 |
-| function | 3 | 242 |
-| summer_loop | 3 | 227 |
-| flow | 1 | 126 |
-| pnp_dc | 3 | 114 |
-| cvcc_loop | 3 | 100 |
-| sens | 3 | 99 |
-| idd | 1 | 74 |
-| sar_bench | 1 | 41 |
-| bias_monitor | 3 | 22 |
+| vout_spread | 20 | 1,733 |
+| model | 3 | 1,571 |
+| comparator | 20 | 1,254 |
+| offset | 20 | 1,200 |
+| tc | 3 | 864 |
+| cvcc_dc | 23 | 552 |
+| bias_start | 3 | 331 |
+| startup | 3 | 211 |
+| function | 3 | 201 |
+| summer_loop | 3 | 191 |
+| flow | 1 | 148 |
+| pnp_dc | 3 | 131 |
+| cvcc_loop | 3 | 97 |
+| sens | 3 | 63 |
+| idd | 1 | 57 |
+| sar_bench | 1 | 39 |
+| bias_monitor | 3 | 20 |
 | sar_reset | 1 | 0 |
-| all | 117 | 10,119 |
+| all | 117 | 8,664 |
 
-The comparator bench now ramps its +-3 mV in half the time and bias_start ends at 91 us instead
-of 185 us, each with the same figures within its resolution (design notes, "Shorter comparator
-and bias start-up benches"). The model bench's summer deck takes most of that bench, 526 s of the
-727 s at tt, because most of its 30 sweep points settle through a 300 us transient operating point.
+The comparator bench now ramps its +-3 mV in half the time, bias_start ends at 91 us instead of
+185 us, and the model bench's summer deck settles its points with a 100 us transient operating
+point instead of 300 us, each with the same figures within its resolution (design notes,
+"Shorter comparator and bias start-up benches" and "Unsettled CVCC in the model bench's summer
+deck").
 
 ## Running it
 

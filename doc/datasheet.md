@@ -214,7 +214,7 @@ yet.
 | ref_ladder | 8,315 um2 | (VDREF - VSREF)/VREF with its loads | `signoff run signoff/ref_ladder.toml` |
 | trim_dac | 14,292 um2 | loaded steps over 64 codes | `signoff run signoff/trim_dac.toml` |
 
-The areas and rows come from the clean-clone CI run of commit d5676ba (Lugtec overview, "Drawn
+The areas and rows come from the clean-clone CI run of commit 08a9951 (Lugtec overview, "Drawn
 cells"). Every port is a metal3 pin on the cell's boundary. The eight cells add up to 128,912 um2
 before any routing between them.
 
