@@ -95,55 +95,55 @@ corrected to 55.5 mV/pH for 45 C it is 4.00.
 
 Every row of the specification and the project's own rows. Least and greatest are over the three
 corners (tt; ss_cold, ss at 1.62 V and 0 C with resistors and capacitors high; ff_hot, ff at 1.98
-V and 65 C, low) from the clean-clone CI run of commit 95ee42b (Lugtec overview, "Results").
+V and 65 C, low) from the clean-clone CI run of commit 08a9951 (Lugtec overview, "Results").
 Mismatch rows give the least and greatest over 20 fixed seeds at tt. Typical is tt from that run
 (the worst tt value where a row reads several points), and for the mismatch rows `signoff sim
 signoff/lugtec.toml offset cvcc_dc --corner tt --samples 0` on the same commit.
 
-"Transistors" means the schematic blocks with pnp_core, the summer, both CVCC amplifiers and the
-comparator simulated from their extracted layouts (capacitance only), which is how every chain
-and block bench holds them.
+"Transistors" means all eight cells simulated from their extracted layouts (capacitance only,
+couplings under 0.2 fF moved to ground at both ends), which is how every chain and block bench
+holds them.
 
 | Row | Limit | Least | Typical | Greatest | Unit | From |
 |---|---|---|---|---|---|---|
-| Sensitivity, pH 4 to 10 at 25 C (sensitivity) | 51.48 to 52.52 | 51.943 | 51.986 | 51.991 | mV/pH | transistors |
-| Residual TC at pH 7, 0 to 65 C, typical (tc_typ) | at most 0.2 | | 0.0165 | | mV/C | transistors |
-| Residual TC at pH 7, every corner (tc_corners) | at most 0.35 | 0.0165 | 0.0165 | 0.0376 | mV/C | transistors |
-| Residual TC after extraction, stretch (tc_extracted_stretch) | at most 0.2 | 0.0165 | 0.0165 | 0.0376 | mV/C | transistors |
-| Offset after calibration, 20 seeds (offset_cal) | -3 to 3 | -0.513 | 0.420 | 1.670 | mV | transistors |
-| Offset before calibration, 20 seeds (offset_precal) | printed | -4.28 | -0.338 | 8.91 | mV | transistors |
-| CVCC offset at pH 7, 20 seeds (cvcc_offset) | printed | -2.92 | -1.09 | 1.45 | mV | transistors |
-| Comparator offset sigma, 20 seeds (comparator_sigma) | at most 1.0 | | 0.494 | | mV | transistors |
-| Enable to done, VOUT within 1 mV (cal_time) | at most 40 | 24.2 | 24.3, 31.3 on a supply ramp | 32.5 | us | transistors |
-| CVCC source loop phase margin, pH 4 to 10 (pm_src) | at least 55 | 70.2 | 72.6 | 73.1 | deg | transistors |
-| CVCC gate loop phase margin, pH 4 to 10 (pm_gate) | at least 55 | 66.4 | 67.2 | 68.8 | deg | transistors |
-| ISFET Vds, pH 4 to 10 (vds) | 0.495 to 0.505 | 0.49879 | 0.49890 | 0.49900 | V | transistors |
-| Summer phase margin, codes 0, 32, 63, run and tie (pm_summer) | at least 55 | 58.4 | 64.0 | 74.1 | deg | transistors |
-| Bias start-up to 1% (bias_start) | at most 10 | 0.75 | 7.51 | 8.42 | us | transistors |
-| Whole chain slope at 25 C, typical (function_tt) | 51.48 to 52.52 | | 51.987 | | mV/pH | transistors and SAR logic |
-| Whole chain slope at 25 C, every corner (function_corners) | 51.48 to 52.52 | 51.930 | 51.987 | 51.987 | mV/pH | transistors and SAR logic |
+| Sensitivity, pH 4 to 10 at 25 C (sensitivity) | 51.48 to 52.52 | 51.942 | 51.986 | 51.991 | mV/pH | transistors |
+| Residual TC at pH 7, 0 to 65 C, typical (tc_typ) | at most 0.2 | | 0.0193 | | mV/C | transistors |
+| Residual TC at pH 7, every corner (tc_corners) | at most 0.35 | 0.0193 | 0.0193 | 0.0376 | mV/C | transistors |
+| Residual TC after extraction, stretch (tc_extracted_stretch) | at most 0.2 | 0.0193 | 0.0193 | 0.0376 | mV/C | transistors |
+| Offset after calibration, 20 seeds (offset_cal) | -3 to 3 | -0.350 | 0.427 | 1.510 | mV | transistors |
+| Offset before calibration, 20 seeds (offset_precal) | printed | -4.98 | -0.332 | 4.76 | mV | transistors |
+| CVCC offset at pH 7, 20 seeds (cvcc_offset) | printed | -3.27 | -1.07 | 0.35 | mV | transistors |
+| Comparator offset sigma, 20 seeds (comparator_sigma) | at most 1.0 | | 0.348 | | mV | transistors |
+| Enable to done, VOUT within 1 mV (cal_time) | at most 40 | 24.2 | 25.3, 32.1 on a supply ramp | 33.2 | us | transistors |
+| CVCC source loop phase margin, pH 4 to 10 (pm_src) | at least 55 | 70.1 | 72.5 | 73.1 | deg | transistors |
+| CVCC gate loop phase margin, pH 4 to 10 (pm_gate) | at least 55 | 66.3 | 67.1 | 68.7 | deg | transistors |
+| ISFET Vds, pH 4 to 10 (vds) | 0.495 to 0.505 | 0.49881 | 0.49892 | 0.49902 | V | transistors |
+| Summer phase margin, codes 0, 32, 63, run and tie (pm_summer) | at least 55 | 58.1 | 63.9 | 74.9 | deg | transistors |
+| Bias start-up to 1% (bias_start) | at most 10 | 1.14 | 7.51 | 8.79 | us | transistors |
+| Whole chain slope at 25 C, typical (function_tt) | 51.48 to 52.52 | | 51.988 | | mV/pH | transistors and SAR logic |
+| Whole chain slope at 25 C, every corner (function_corners) | 51.48 to 52.52 | 51.944 | 51.988 | 51.992 | mV/pH | transistors and SAR logic |
 | Supply current after calibration (idd) | at most 250 | | 73.5 | | uA | transistors and SAR logic |
 | Supply current, stretch (idd_stretch) | at most 125 | | 73.5 | | uA | transistors and SAR logic |
-| Chain model against transistors, 9 points (model_err) | at most 2 | 0.0608 | 0.0748 | 0.0902 | mV | model and transistors |
-| Uncorrected TC at pH 4 (model_tc_ph4) | printed | 0.48906 | 0.51660 | 0.53432 | mV/C | model |
-| Uncorrected TC at pH 10 (model_tc_ph10) | printed | 0.51059 | 0.52952 | 0.55718 | mV/C | model |
+| Chain model against transistors, 9 points (model_err) | at most 2 | 0.0716 | 0.0845 | 0.0989 | mV | model and transistors |
+| Uncorrected TC at pH 4 (model_tc_ph4) | printed | 0.48901 | 0.51652 | 0.53421 | mV/C | model |
+| Uncorrected TC at pH 10 (model_tc_ph10) | printed | 0.51071 | 0.52961 | 0.55724 | mV/C | model |
 | SAR bench failures, 142 cases (logic_bench) | 0 | | 0 | | count | logic and model |
 | SAR reset test, unknown outputs (logic_reset) | 0 | | 0 | | count | logic |
 | Flow routing and DRC violations (flow_violations) | 0 | | 0 | | count | logic |
 | Flow setup slack, slow and fast, 5% derate (flow_setup_slack) | at least 0 | | 797.28 | | ns | logic |
 | Flow hold slack, slow and fast, 5% derate (flow_hold_slack) | at least 0 | | 0.0989 | | ns | logic |
-| BIAS_OK supply threshold, slow ramp (bias_ok_vdd) | 1.50 to 1.58 | 1.548 | 1.548 | 1.549 | V | transistors |
-| ISFET Vds, 20 seeds (vds_mismatch) | 0.495 to 0.505 | 0.49707 | 0.49890 | 0.50146 | V | transistors |
-| pnp emitter current over divider and load current (ie_rule) | at least 5 | 7.59 | 8.26 | 9.27 | x | transistors |
-| BIAS_OK after a forced bias collapse (bias_ok_collapse) | at most 0.1 | 0.0012 | 0.0024 | 0.0031 | V | transistors |
-| VOUT at pH 7 after each seed's calibration, less VOUT with no mismatch, 20 seeds (vout_spread_ph7) | printed | -4.30 | | 3.34 | mV | transistors and SAR logic |
-| The summer's own run-mode share of it (summer_share_ph7) | printed | -6.58 | | 6.41 | mV | transistors and SAR logic |
+| BIAS_OK supply threshold, slow ramp (bias_ok_vdd) | 1.50 to 1.58 | 1.560 | 1.562 | 1.563 | V | transistors |
+| ISFET Vds, 20 seeds (vds_mismatch) | 0.495 to 0.505 | 0.49672 | 0.49892 | 0.50036 | V | transistors |
+| pnp emitter current over divider and load current (ie_rule) | at least 5 | 7.59 | 8.26 | 9.26 | x | transistors |
+| BIAS_OK after a forced bias collapse (bias_ok_collapse) | at most 0.1 | 0.0046 | 0.0046 | 0.0048 | V | transistors |
+| VOUT at pH 7 after each seed's calibration, less VOUT with no mismatch, 20 seeds (vout_spread_ph7) | printed | -1.35 | | 3.76 | mV | transistors and SAR logic |
+| The summer's own run-mode share of it (summer_share_ph7) | printed | -7.60 | | 7.47 | mV | transistors and SAR logic |
 
 The logic rows are measured once: the SAR bench and the reset test at no corner, and the flow
 script at the standard cells' slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, where
 setup is worst at slow and hold at fast. The model rows compare the chain model, fitted at each
 corner from that corner's block benches, with the transistor chain at the trim code that one
-calibrated start-up found there (31, 30 and 32).
+calibrated start-up found there (32, 30 and 32).
 
 ## Further figures
 
@@ -155,7 +155,7 @@ These come from `make datasheet` on commit 568c3b6, which runs the datasheet ben
 
 It took 8.9 min of wall time on two cores (14.6 min of CPU). That commit predates the drawn
 front end: the two CVCC amplifiers and the comparator were schematics then, and these figures
-have not been run again with their extraction. ds_chain powers the whole chain up
+have not been run again with their extraction or with the drawn bias_gen, ladder and trim DAC. ds_chain powers the whole chain up
 at pH 7 at the corner's temperature, reads the trim code found, and then runs the chain in run
 mode with that code held on its code lines for every other figure. The code lines follow VDD, as
 the logic's outputs do. Every figure is from transistors.
