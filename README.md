@@ -286,7 +286,7 @@ were 32 at tt, 30 at ss_cold and 32 at ff_hot in the tc bench of the 08a9951 CI 
 before the summer's trim strings moved to the 50 k unit). The ISFET model's temperature term is tc_vth =
 1.0509 mV/K, set once so that the transistor CVCC's V_G moved +1.420 mV/C at pH 7 at tt; with the
 chain's own neighbours in place the same bench now reads +1.419 mV/C with every cell drawn
-(`signoff sim signoff/lugtec.toml cvcc_dc --corner tt --samples 0` on 0e61f73's tree), and the
+(`signoff sim signoff/lugtec.toml cvcc_dc --corner tt --samples 0` on the code of 08a9951), and the
 term was not set again.
 
 ### CPU time
