@@ -213,14 +213,6 @@ set rows [list \
     [list units_b $units_b 1] \
     [list units_c $units_c 1]]
 
-proc half_height {fingers} {
-    set w 0.0
-    foreach f $fingers {
-        if {[lindex $f 0] ne "tap"} {set w [expr {max($w, [lindex $f 2])}]}
-    }
-    return [expr {$w / 2.0 + 0.9}]
-}
-
 # ---------------------------------------------------------------------------
 # Resistor tiers: the RS, RC and RX units with a dummy at each end, then the monitor
 # strings and RQ, then RK and RPD

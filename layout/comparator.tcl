@@ -123,14 +123,6 @@ proc centred {fingers} {
     return [list $xs [expr {$total / 2.0}]]
 }
 
-proc half_height {fingers} {
-    set w 0.0
-    foreach f $fingers {
-        if {[lindex $f 0] ne "tap"} {set w [expr {max($w, [lindex $f 2])}]}
-    }
-    return [expr {$w / 2.0 + 0.9}]
-}
-
 proc with_nets {terms nets} {
     set kept {}
     foreach t $terms {if {[lindex $t 0] in $nets} {lappend kept $t}}
@@ -394,13 +386,6 @@ foreach {name cx w net flip} $caps {
 }
 set cchan [expr {$arr_top + 0.3 + [band $c_top] + 0.3}]
 set capbot [expr {$cchan + [band_of $cterms] + 0.3}]
-
-proc plate_down {x ytop ycap} {
-    set yv [expr {$ycap - 1.8}]
-    rect metal4 [expr {$x - 0.24}] $ytop [expr {$x + 0.24}] [expr {$yv - 0.25}]
-    via3 $x $yv
-    return $yv
-}
 
 set cterms {}
 foreach {name cx w net flip} $caps {

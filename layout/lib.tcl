@@ -219,6 +219,15 @@ proc row_draw {fingers xs cy taph sddir} {
     }
 }
 
+# half height of a row: its widest device's half width and the gate contact beyond it
+proc half_height {fingers} {
+    set w 0.0
+    foreach f $fingers {
+        if {[lindex $f 0] ne "tap"} {set w [expr {max($w, [lindex $f 2])}]}
+    }
+    return [expr {$w / 2.0 + 0.9}]
+}
+
 # ---------------------------------------------------------------------------
 # Resistor arrays. Unit k of a string joins node k-1 to node k; even nodes are at
 # the bottom heads and odd nodes at the top heads, so every string of an even
@@ -361,6 +370,15 @@ proc tie_ring {x net y1 y2} {
         lassign $t channel name a b y
         if {$name eq $net && $a < $x && $b > $x && $y > $y1 && $y < $y2} {via1 $x $y}
     }
+}
+
+# A metal4 drop from a MIM's top-plate strap at ytop to a via3 kept 1.8 below the plate's lower
+# edge ycap, for the spacing of metal3 to a bottom plate; returns the via's y
+proc plate_down {x ytop ycap} {
+    set yv [expr {$ycap - 1.8}]
+    rect metal4 [expr {$x - 0.24}] $ytop [expr {$x + 0.24}] [expr {$yv - 0.25}]
+    via3 $x $yv
+    return $yv
 }
 
 # ---------------------------------------------------------------------------

@@ -214,13 +214,6 @@ pad metal3 $rzx $rz_top 0.25
 rect metal4 [expr {$rzx - 0.25}] [expr {$rz_top - 0.25}] [expr {$ccx - $cc_w/2.0}] [expr {$rz_top + 0.25}]
 rect metal4 [expr {$ccx - $cc_w/2.0 - 0.6}] [expr {$rz_top - 1.0}] [expr {$ccx - $cc_w/2.0 + 1.0}] [expr {$rz_top + 1.0}]
 
-proc plate_down {x ytop ycap} {
-    set yv [expr {$ycap - 1.8}]
-    rect metal4 [expr {$x - 0.24}] $ytop [expr {$x + 0.24}] [expr {$yv - 0.25}]
-    via3 $x $yv
-    return $yv
-}
-
 set ccb [expr {$ccx + $cc_w/2.0 + 0.67}]
 set yv_cc [plate_down $ccb [expr {$ccy - $cc_w/2.0 + 1.0}] [expr {$ccy - $cc_w/2.0 - 0.2}]]
 set clt [expr {$clx - 1.0}]
