@@ -47,7 +47,8 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/lib.tcl
 	test -f $@
 
 # The chain simulates each drawn cell from its extraction with couplings under 0.2 fF moved to
-# ground, which keeps every net's capacitance and roughly halves the matrix's extra non-zeros.
+# ground, which keeps every net's capacitance and takes out two thirds of the non-zeros that the
+# extractions add to the chain's matrix.
 $(BUILD)/extracted/%.lumped.spice: $(BUILD)/layout/%.gds cells/%.spice signoff/%.toml scripts/lump_couplings.py
 	mkdir -p $(dir $@)
 	signoff extract signoff/$*.toml $* > $(BUILD)/extracted/$*.log 2>&1 || { tail -20 $(BUILD)/extracted/$*.log; exit 1; }

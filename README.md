@@ -137,7 +137,7 @@ made of one 50 k unit (Rt of its 48.4 k unit) in a single array of 101 units: ea
 spread evenly over the left half and the right half mirrors it about the middle unit, so every
 string's centroid is the array's centre. The units are counted from the right, which puts the
 switch-side ends and both ends at the summing node beside the switch row, so the summing node
-carries 34.4 fF of extracted wiring against 27.6 fF before (doc/summer_layout.png). The lead
+carries 34.4 fF of extracted wiring against 27.6 fF before (doc/summer_layout.png). The phase-lead
 capacitor is now 7.0 um (design notes, "Summer margin after the one-array redraw"). The summer's
 outline and pins are fixed for the readout core macro.
 

@@ -33,7 +33,7 @@ as a figure. Loop benches send the `meas` output to /dev/null and print their fi
 ## Summer phase margin 47 degrees
 With W = 20 changeover switches, 0.84 pF of channel capacitance sat on the summing node behind
 about 114 kohm, a pole at 1.7 MHz, and the summer read 47 degrees at tt. The switches are now
-W = 5, L = 1 and a 90 fF lead capacitor sits across Rf: 64 to 78 degrees over the corners
+W = 5, L = 1 and a 90 fF phase-lead capacitor sits across Rf: 64 to 78 degrees over the corners
 (`signoff sim signoff/lugtec.toml summer_loop`).
 
 ## Summer loop gain read high in tie mode
@@ -312,7 +312,7 @@ With Rtrim and Rtc moved into the gain array as 29 and 32 of its 50 k units, the
 (`signoff extract signoff/summer.toml summer`) puts 34.4 fF of wiring on the summing node and
 27.9 fF on f_end, against 27.6 and 21.8 fF in the two-array summer. Both sum-end units and every
 switch-side end sit at the right end of the array, beside the switch row, which kept the added
-load inside the 15 fF that the tie margin allows. With the lead capacitor left at 6.5 um, the
+load inside the 15 fF that the tie margin allows. With the phase-lead capacitor left at 6.5 um, the
 summer alone read 59.1 degrees at ff_hot against 60.2 before. We swept XCL on the extracted cell
 alone at ff_hot (`signoff sim signoff/summer.toml summer_alone --corner ff_hot`): 6.0, 6.5, 7.0 and
 7.5 um squares gave 57.6, 59.1, 60.8 and 62.5 degrees. XCL is now 7.0 um (about 103 fF), which
