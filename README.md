@@ -301,7 +301,9 @@ CPU-second aim of this stage; `signoff/pending` holds that aim with the benches 
 2-core machine the same 9,964 CPU-seconds would take about 83 min of the 120 that CI allows (an
 estimate from the CPU time, not a run). The run before it, on d5676ba with the model bench's
 longer operating points, took 37.7 min and 11,945 CPU-seconds, and printed every other figure the
-same.
+same. The last clean-clone CI, on 0a1b855 (layout library and configuration tidied with the same
+geometry and netlists), printed every figure as on 08a9951 and took 30.8 min and 10,209
+CPU-seconds, so the wall time sits at the 30 min aim from run to run.
 
 The summed run time of each bench below is the wall time of each of its simulations, from its
 command line to the end of its log, added over corners and seeds (`scripts/run_times.py`, which
